@@ -1,0 +1,79 @@
+# daptwostep build, benches and checks
+
+PDK_ROOT ?= /opt/pdk
+PDK ?= ihp-sg13g2
+export PDK_ROOT PDK
+PYTHON ?= python3
+CORNER ?= typical
+CORNERS := typical slow fast
+CONFIG := signoff/daptwostep.toml
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+CELLS := bootswitch comparator drv dac_array
+NETLISTS := $(CELLS:%=build/xschem/%.spice)
+XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc \
+	--tcl 'set top_is_subckt 1; set undo_type memory'
+VECTORS := build/model/ctrl_vectors.txt
+
+.PHONY: all netlists cosim vectors check test logic logic-selftest cosim-smoke \
+	energy tran wake sndr corner clean
+
+all: netlists spice/daptwostep.spice cosim vectors
+
+# schematics
+netlists: $(NETLISTS)
+
+build/xschem/%.spice: xschem/%.sch xschem/xschemrc
+	@mkdir -p build/xschem $(HOME)/.xschem
+	$(XSCHEM) -o build/xschem $<
+	@test -s $@ || { echo "xschem wrote no netlist for $*"; exit 1; }
+
+# typed out by their generators, committed beside them
+xschem/dac_array.sch: xschem/gen_dac_array.py
+	$(PYTHON) $< > $@
+
+spice/daptwostep.spice: spice/gen_daptwostep.py
+	$(PYTHON) $< > $@
+
+# golden model
+vectors: $(VECTORS)
+
+$(VECTORS): model/energy.py model/sequence.py
+	$(PYTHON) model/energy.py --vectors $@
+
+energy:
+	$(PYTHON) model/energy.py
+	@echo "# with the estimated wire loads of the schematics (about 2.2% top, 1% plus 2.2% bottom)"
+	$(PYTHON) model/energy.py --top-parasitic 0.022 --bottom-parasitic 0.032 | grep two_step
+
+# conversion control
+include mk/logic.mk
+
+# whole-converter benches, one corner
+corner:
+	@case " $(CORNERS) " in *" $(CORNER) "*) ;; \
+	  *) echo "unknown corner '$(CORNER)'; the corners are: $(CORNERS)"; exit 2 ;; esac
+
+tran: corner all
+	signoff sim $(CONFIG) tran --corner $(CORNER)
+
+wake: corner all
+	signoff sim $(CONFIG) wake --corner $(CORNER)
+
+sndr:
+	@echo "sndr: the behavioural model is not built yet (signoff/pending, daptwostep:spec:sndr)"
+	@exit 1
+
+# tests, then every configuration
+test: all
+	$(PYTHON) -m pytest -q tests
+	$(MAKE) logic-selftest cosim-smoke
+
+check: test
+	@for config in $(CONFIGS); do \
+	  echo "== signoff run $$config"; \
+	  signoff run $$config || exit 1; \
+	done
+
+clean:
+	rm -rf build

@@ -1,0 +1,162 @@
+#!/usr/bin/env python3
+"""Average reference energy and unit-capacitor count of the switching schemes."""
+
+import argparse
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+from sequence import (Array, Conventional, DRIVERS, ModelError, Supplies, TwoStep,  # noqa: E402
+                      code_input, energy, sampling_levels)
+
+
+def conventional_average(bits):
+    model = Conventional(bits)
+    total = 0.0
+    for code in range(2 ** bits):
+        vin = (code + 0.5) / 2 ** bits * model.supplies.vref
+        if model.convert(vin) != code:
+            raise ModelError(f"conventional model missed code {code}")
+        total += energy(model.switching, model.supplies)
+    # two sides driven in opposition, same average
+    return 2.0 * total / 2 ** bits
+
+
+def two_step_average(bits, top_parasitic=0.0, bottom_parasitic=0.0):
+    """Steady-state average over every code, each converted twice in a row.
+
+    Returns per-phase energies, per-source energies and the code errors.
+    """
+    model = TwoStep(bits, top_parasitic=top_parasitic, bottom_parasitic=bottom_parasitic)
+    phases, sources = {}, {"vref": 0.0, "vcm": 0.0}
+    errors = []
+    count = 2 ** bits
+    for code in range(count):
+        vinp, vinn = code_input(code, bits)
+        model.convert(vinp, vinn)
+        got = model.convert(vinp, vinn)
+        errors.append(got - code)
+        for entry in model.history:
+            e = energy(entry["charge"], model.supplies)
+            phases[entry["phase"]] = phases.get(entry["phase"], 0.0) + e / count
+            sources["vref"] += entry["charge"]["vref"] * model.supplies.vref / count
+            sources["vcm"] += entry["charge"]["vcm"] * model.supplies.vcm / count
+    return phases, sources, errors
+
+
+def unit_count(bits):
+    return {"conventional": 2 * 2 ** bits, "two-step": 2 ** (bits - 1)}
+
+
+def literal_second_step(bits=10, first=5):
+    """The reference paper's second step read literally.
+
+    After the first `first` decisions the working P top plate is joined to a second
+    array of 2^(bits-2) units whose plates and top sit at Vcm. The later moves are
+    taken as exact binary steps, so every code error comes from the join alone.
+    Returns the worst code error in LSB.
+    """
+    worst = 0
+    supplies = Supplies()
+    lsb = 2 * supplies.vref / 2 ** bits
+    for code in range(2 ** bits):
+        vinp, vinn = code_input(code, bits)
+        coarse = TwoStep(first)
+        coarse.p.drive(vinp)
+        coarse.n.drive(vinn)
+        decisions = []
+        vd = vinp - vinn
+        step = 0.5
+        for index in range(first):
+            decisions.append(vd > 0)
+            if index < first - 1:
+                vd += -step if decisions[-1] else step
+                step /= 2
+        working = 2 ** (first - 2)
+        second = 2 ** (bits - 2)
+        vtop_p = vinn + vd
+        joined = (working * vtop_p + second * supplies.vcm) / (working + second)
+        vd = joined - vinn
+        vd += -step if decisions[-1] else step
+        step /= 2
+        for _ in range(bits - first):
+            decisions.append(vd > 0)
+            vd += -step if decisions[-1] else step
+            step /= 2
+        got = 0
+        for d in decisions[:bits]:
+            got = 2 * got + int(d)
+        worst = max(worst, abs(got - code))
+    return worst, lsb
+
+
+def write_vectors(path, bits=10):
+    if bits != 10:
+        raise ModelError("the control has 17 drivers, so vectors exist for 10 bits only")
+    model = TwoStep(bits)
+    lines = ["# written by model/energy.py --vectors; do not edit",
+             "# CODE CYCLE LEVELS, drivers " + " ".join(DRIVERS)]
+    for code in range(2 ** bits):
+        vinp, vinn = code_input(code, bits)
+        model.convert(vinp, vinn)
+        got = model.convert(vinp, vinn)
+        if got != code:
+            raise ModelError(f"sequence missed code {code}")
+        for cycle, levels in model.levels_by_cycle():
+            lines.append(f"{code} {cycle} {levels}")
+    Path(path).parent.mkdir(parents=True, exist_ok=True)
+    Path(path).write_text("\n".join(lines) + "\n")
+    return len(lines) - 2
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--bits", type=int, default=10)
+    parser.add_argument("--top-parasitic", type=float, default=0.0,
+                        help="top-plate capacitance as a fraction of the array")
+    parser.add_argument("--bottom-parasitic", type=float, default=0.0,
+                        help="bottom-plate capacitance as a fraction of each capacitor")
+    parser.add_argument("--vectors", help="write the control's golden vectors here")
+    args = parser.parse_args(argv)
+
+    try:
+        if args.bits < 3:
+            raise ModelError(f"--bits must be 3 or more, got {args.bits}")
+        if args.top_parasitic < 0 or args.bottom_parasitic < 0:
+            raise ModelError("parasitic fractions must not be negative")
+        if args.vectors:
+            count = write_vectors(args.vectors, args.bits)
+            print(f"vectors = {count}")
+            return 0
+
+        conventional = conventional_average(args.bits)
+        phases, sources, errors = two_step_average(args.bits, args.top_parasitic, args.bottom_parasitic)
+        units = unit_count(args.bits)
+        switching = sum(v for k, v in phases.items() if k not in ("reset", "track"))
+        total = sum(phases.values())
+
+        print(f"bits = {args.bits}")
+        print(f"top_parasitic = {args.top_parasitic}")
+        print(f"bottom_parasitic = {args.bottom_parasitic}")
+        print(f"conventional_cvref2 = {conventional:.2f}")
+        print(f"conventional_units = {units['conventional']}")
+        print(f"two_step_units = {units['two-step']}")
+        for phase, value in phases.items():
+            print(f"phase_{phase.replace('-', '_')}_cvref2 = {value:.2f}")
+        print(f"vref_cvref2 = {sources['vref']:.2f}")
+        print(f"vcm_cvref2 = {sources['vcm']:.2f}")
+        print(f"two_step_switching_cvref2 = {switching:.2f}")
+        print(f"two_step_cvref2 = {total:.2f}")
+        print(f"two_step_code_error_max = {max(abs(e) for e in errors)}")
+        if args.bits == 10:
+            worst, _ = literal_second_step(args.bits)
+            print(f"literal_second_step_error_max_lsb = {worst}")
+    except ModelError as error:
+        print(f"energy: {error}", file=sys.stderr)
+        return 2
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
