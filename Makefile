@@ -43,8 +43,8 @@ $(VECTORS): model/energy.py model/sequence.py
 
 energy:
 	$(PYTHON) model/energy.py
-	@echo "# with the estimated wire loads of the schematics (about 2.2% top, 1% plus 2.2% bottom)"
-	$(PYTHON) model/energy.py --top-parasitic 0.022 --bottom-parasitic 0.032 | grep two_step
+	@echo "# with the estimated wire loads of the schematics (2.2% top from the fitted gain of tran, 1% bottom)"
+	$(PYTHON) model/energy.py --top-parasitic 0.022 --bottom-parasitic 0.01 | grep two_step
 
 # conversion control
 include mk/logic.mk
@@ -61,8 +61,7 @@ wake: corner all
 	signoff sim $(CONFIG) wake --corner $(CORNER)
 
 sndr:
-	@echo "sndr: the behavioural model is not built yet (signoff/pending, daptwostep:spec:sndr)"
-	@exit 1
+	$(PYTHON) model/adc.py --seed 1 --noise on
 
 # tests, then every configuration
 test: all

@@ -27,8 +27,10 @@ xbp outp_buf outp vddb 0 sg13g2_buf_1
 xbn outn_buf outn vddb 0 sg13g2_buf_1
 
 * Freezing the first stage. The inductors hold the integrating nodes at a
-* DC level in the operating point and are open at every noise frequency.
-* In the transient they sit at the precharge level and carry no current.
+* DC level in the operating point. The spectra are input-referred, so their
+* admittance at the lowest noise frequencies does not change the result.
+* A larger inductance stops the transient at the fast corner. In the
+* transient they sit at the precharge level and carry no current.
 lhp xdut.dp holdp 1e3
 lhn xdut.dn holdn 1e3
 vholdp holdp 0 {vdd}

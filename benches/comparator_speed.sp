@@ -59,6 +59,7 @@ foreach cm 0.45 0.75 1.05
     end
     meas tran resetp find v(outp_buf) at=415n
     meas tran resetn find v(outn_buf) at=415n
+    * energy over one whole cycle, clock pin included, buffers excluded
     let pvdd = -v(vdd)*i(vdd)
     let pclk = -v(clk_src)*i(vclk)
     meas tran evdd integ pvdd from=5n to=421.667n

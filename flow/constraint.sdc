@@ -18,9 +18,9 @@ set_load 0.01 [all_outputs]
 set_input_delay -max [expr {$io_fraction * $clk_period}] -clock clk [get_ports pd]
 set_input_delay -min 0 -clock clk [get_ports pd]
 
-# pd sets the two synchroniser flops at any time and leaves them on a clock edge that
-# the second flop makes safe, so its removal check has no meaning. Recovery stays
-# timed, to keep a bound on the wire.
+# pd presets both synchroniser flops whenever it rises, and its release reaches the
+# logic only through the second flop, so a removal check on pd means nothing. Recovery
+# stays timed to keep a bound on the wire.
 set_false_path -hold -from [get_ports pd]
 
 # comparator decision
@@ -30,6 +30,7 @@ set_false_path -hold -from [get_ports pd]
 set_input_delay -max [expr {0.7 * $clk_period}] -clock clk [get_ports cmp]
 set_input_delay -min 0 -clock clk [get_ports cmp]
 
-# outputs to the drivers, switches, comparator and the digital side
+# outputs
+# cclk is clk gated by fire and leaves as data, so it is timed like the other outputs.
 set_output_delay -max [expr {$io_fraction * $clk_period}] -clock clk [all_outputs]
 set_output_delay -min 0 -clock clk [all_outputs]

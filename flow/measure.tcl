@@ -46,7 +46,10 @@ switch $measurement {
 if {$measurement eq "timing"} {
   set_timing_derate -early 0.95
   set_timing_derate -late 1.05
-  check_setup -verbose
+  if {![check_setup -verbose]} {
+    puts stderr "measure: the constraints leave paths unclocked or unconstrained"
+    exit 1
+  }
   report_checks -path_delay max -group_path_count 3 -fields {slew cap fanout}
   report_checks -path_delay min -group_path_count 3 -fields {slew cap fanout}
   report_check_types -max_slew -max_capacitance -max_fanout -violators
@@ -55,8 +58,8 @@ if {$measurement eq "timing"} {
 }
 
 # power at 2.4 MHz
-# Every data input toggles on 10% of the clock cycles with a duty of one half, which is
-# the timer's usual default, and pd stays low. The timer carries this through the logic.
+# cmp toggles 0.1 times per clock period with a duty of one half, the timer's own
+# default, and pd stays low. The timer carries this through the logic to every net.
 if {$measurement eq "power"} {
   set_power_activity -input -activity 0.1 -duty 0.5
   set_power_activity -input_ports [get_ports pd] -activity 0 -duty 0

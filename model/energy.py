@@ -2,6 +2,7 @@
 """Average reference energy and unit-capacitor count of the switching schemes."""
 
 import argparse
+import itertools
 import sys
 from pathlib import Path
 
@@ -91,6 +92,43 @@ def literal_second_step(bits=10, first=5):
     return worst, lsb
 
 
+def cheapest_reset(inputs=(0.1, 0.5, 0.9)):
+    """Least vcm and vref energy of any N-array reset of a given shape.
+
+    From each end state (both halves at G, C or R) the search tries one or two
+    moves with the top floating, then tracking, then an optional move with the top
+    held, and finally the sampling state. Returns the least energy in CVref^2 for
+    the two 128-unit halves, and the energy of the all-to-vcm reset.
+    """
+    supplies = Supplies()
+    states = list(itertools.product("GCR", repeat=2))
+    least = None
+
+    def run(end, vin, floating, held):
+        array = Array({"nm": 128, "nl": 128}, {"nm": "C", "nl": "G"}, supplies)
+        array.drive(vin)
+        array.move({"nm": end, "nl": end})
+        array.charge = {key: 0.0 for key in array.charge}
+        for levels in floating:
+            array.move(dict(zip(("nm", "nl"), levels)))
+        array.drive(vin)
+        if held:
+            array.move(dict(zip(("nm", "nl"), held)), vtop=vin)
+        array.move({"nm": "C", "nl": "G"}, vtop=vin)
+        return energy(array.charge, supplies)
+
+    for end in "GCR":
+        for vin in inputs:
+            for first in states:
+                for second in states + [None]:
+                    for held in states + [None]:
+                        floating = [first] + ([second] if second else [])
+                        value = run(end, vin, floating, held)
+                        least = value if least is None else min(least, value)
+    all_to_vcm = max(run(end, vin, [("C", "C")], None) for end in "GCR" for vin in inputs)
+    return least, all_to_vcm
+
+
 def write_vectors(path, bits=10):
     if bits != 10:
         raise ModelError("the control has 17 drivers, so vectors exist for 10 bits only")
@@ -152,6 +190,9 @@ def main(argv=None):
         if args.bits == 10:
             worst, _ = literal_second_step(args.bits)
             print(f"literal_second_step_error_max_lsb = {worst}")
+            least, all_to_vcm = cheapest_reset()
+            print(f"n_reset_least_cvref2 = {least:.2f}")
+            print(f"n_reset_all_to_vcm_cvref2 = {all_to_vcm:.2f}")
     except ModelError as error:
         print(f"energy: {error}", file=sys.stderr)
         return 2

@@ -103,3 +103,9 @@ def test_vectors(tmp_path):
     assert last[3][2] == "CCCCCCCGGGGGGGGRC"
     assert last[10][2] == "GGGGGGCGGGGGGGGRR"
     assert last[11][2] == "GGGGGGGGGGGGGGGRR"
+
+
+def test_no_n_reset_below_sixteen():
+    least, all_to_vcm = energy.cheapest_reset()
+    assert least == pytest.approx(16.0)
+    assert all_to_vcm == pytest.approx(32.0)

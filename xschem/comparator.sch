@@ -11,76 +11,90 @@ C {opin.sym} 50 -810 0 0 {name=P4 lab=outp}
 C {opin.sym} 50 -780 0 0 {name=P5 lab=outn}
 C {iopin.sym} 50 -750 0 0 {name=P6 lab=vdd}
 C {iopin.sym} 50 -720 0 0 {name=P7 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 -400 0 0 {name=M1 l=0.5u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 -400 0 0 {name=M1 l=0.7u w=24u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 -430 0 1 {name=p1 lab=dp}
 C {lab_pin.sym} 180 -400 0 0 {name=p2 lab=inp}
 C {lab_pin.sym} 220 -370 0 1 {name=p3 lab=tail}
 C {lab_pin.sym} 220 -400 0 1 {name=p4 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 -400 0 0 {name=M2 l=0.5u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {input pair, 24 / 0.7 ng 6} 260 -365 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 -400 0 0 {name=M2 l=0.7u w=24u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 520 -430 0 1 {name=p5 lab=dn}
 C {lab_pin.sym} 480 -400 0 0 {name=p6 lab=inn}
 C {lab_pin.sym} 520 -370 0 1 {name=p7 lab=tail}
 C {lab_pin.sym} 520 -400 0 1 {name=p8 lab=vss}
+T {24 / 0.7 ng 6} 560 -365 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 350 -250 0 0 {name=M0 l=4u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 370 -280 0 1 {name=p9 lab=tail}
 C {lab_pin.sym} 330 -250 0 0 {name=p10 lab=clk}
 C {lab_pin.sym} 370 -220 0 1 {name=p11 lab=vss}
 C {lab_pin.sym} 370 -250 0 1 {name=p12 lab=vss}
+T {long tail limits the first-stage current, 0.3 / 4} 410 -215 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 -600 0 0 {name=M3 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 -630 0 1 {name=p13 lab=vdd}
 C {lab_pin.sym} 180 -600 0 0 {name=p14 lab=clk}
 C {lab_pin.sym} 220 -570 0 1 {name=p15 lab=dp}
 C {lab_pin.sym} 220 -600 0 1 {name=p16 lab=vdd}
+T {precharge, 0.3 / 0.13} 260 -565 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 500 -600 0 0 {name=M4 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 520 -630 0 1 {name=p17 lab=vdd}
 C {lab_pin.sym} 480 -600 0 0 {name=p18 lab=clk}
 C {lab_pin.sym} 520 -570 0 1 {name=p19 lab=dn}
 C {lab_pin.sym} 520 -600 0 1 {name=p20 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -750 0 0 {name=M11 l=0.6u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {0.3 / 0.13} 560 -565 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -750 0 0 {name=M11 l=0.6u w=2.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1020 -780 0 1 {name=p21 lab=vdd}
 C {lab_pin.sym} 980 -750 0 0 {name=p22 lab=clkb}
 C {lab_pin.sym} 1020 -720 0 1 {name=p23 lab=top}
 C {lab_pin.sym} 1020 -750 0 1 {name=p24 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 -600 0 0 {name=M5 l=0.3u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {latch tail, sets the handover, 2.4 / 0.6} 1060 -715 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 -600 0 0 {name=M5 l=1.5u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 920 -630 0 1 {name=p25 lab=top}
 C {lab_pin.sym} 880 -600 0 0 {name=p26 lab=outn}
 C {lab_pin.sym} 920 -570 0 1 {name=p27 lab=outp}
 C {lab_pin.sym} 920 -600 0 1 {name=p28 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1150 -600 0 0 {name=M6 l=0.3u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {latch, low W/L to cut its offset, 1.2 / 1.5} 960 -565 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1150 -600 0 0 {name=M6 l=1.5u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1170 -630 0 1 {name=p29 lab=top}
 C {lab_pin.sym} 1130 -600 0 0 {name=p30 lab=outp}
 C {lab_pin.sym} 1170 -570 0 1 {name=p31 lab=outn}
 C {lab_pin.sym} 1170 -600 0 1 {name=p32 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 -400 0 0 {name=M7 l=0.3u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {1.2 / 1.5} 1210 -565 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 -400 0 0 {name=M7 l=0.9u w=0.9u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 -430 0 1 {name=p33 lab=outp}
 C {lab_pin.sym} 880 -400 0 0 {name=p34 lab=outn}
 C {lab_pin.sym} 920 -370 0 1 {name=p35 lab=vss}
 C {lab_pin.sym} 920 -400 0 1 {name=p36 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1150 -400 0 0 {name=M8 l=0.3u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {latch, 0.9 / 0.9} 960 -365 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1150 -400 0 0 {name=M8 l=0.9u w=0.9u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1170 -430 0 1 {name=p37 lab=outn}
 C {lab_pin.sym} 1130 -400 0 0 {name=p38 lab=outp}
 C {lab_pin.sym} 1170 -370 0 1 {name=p39 lab=vss}
 C {lab_pin.sym} 1170 -400 0 1 {name=p40 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 750 -250 0 0 {name=M9 l=1u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {0.9 / 0.9} 1210 -365 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 750 -250 0 0 {name=M9 l=3u w=0.9u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 770 -280 0 1 {name=p41 lab=outp}
 C {lab_pin.sym} 730 -250 0 0 {name=p42 lab=dp}
 C {lab_pin.sym} 770 -220 0 1 {name=p43 lab=vss}
 C {lab_pin.sym} 770 -250 0 1 {name=p44 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1350 -250 0 0 {name=M10 l=1u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {output reset and latch input, 0.9 / 3} 810 -215 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1350 -250 0 0 {name=M10 l=3u w=0.9u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1370 -280 0 1 {name=p45 lab=outn}
 C {lab_pin.sym} 1330 -250 0 0 {name=p46 lab=dn}
 C {lab_pin.sym} 1370 -220 0 1 {name=p47 lab=vss}
 C {lab_pin.sym} 1370 -250 0 1 {name=p48 lab=vss}
+T {0.9 / 3} 1410 -215 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 700 -800 0 0 {name=M12 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 720 -830 0 1 {name=p49 lab=vdd}
 C {lab_pin.sym} 680 -800 0 0 {name=p50 lab=clk}
 C {lab_pin.sym} 720 -770 0 1 {name=p51 lab=clkb}
 C {lab_pin.sym} 720 -800 0 1 {name=p52 lab=vdd}
+T {clock inverter, 0.3 / 0.13} 760 -765 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 700 -650 0 0 {name=M13 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 720 -680 0 1 {name=p53 lab=clkb}
 C {lab_pin.sym} 680 -650 0 0 {name=p54 lab=clk}
 C {lab_pin.sym} 720 -620 0 1 {name=p55 lab=vss}
 C {lab_pin.sym} 720 -650 0 1 {name=p56 lab=vss}
+T {clock inverter, 0.15 / 0.13} 760 -615 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 1500 -700 0 0 {name=C1 model=cparasitic C=2f spiceprefix=X}
 C {lab_pin.sym} 1500 -730 0 0 {name=p57 lab=dp}
 C {lab_pin.sym} 1500 -670 0 0 {name=p58 lab=vss}
@@ -109,9 +123,11 @@ C {sg13g2_pr/cap_cpara.sym} 1980 -700 0 0 {name=C9 model=cparasitic C=2f spicepr
 C {lab_pin.sym} 1980 -730 0 0 {name=p73 lab=inn}
 C {lab_pin.sym} 1980 -670 0 0 {name=p74 lab=vss}
 T {estimated wire loads} 1500 -780 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 200 -150 0 0 {name=C10 model=cap_cmim w=3.5u l=3.5u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 200 -150 0 0 {name=C10 model=cap_cmim w=5u l=5u m=1 spiceprefix=X}
 C {lab_pin.sym} 200 -180 0 0 {name=p75 lab=dp}
 C {lab_pin.sym} 200 -120 0 0 {name=p76 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 500 -150 0 0 {name=C11 model=cap_cmim w=3.5u l=3.5u m=1 spiceprefix=X}
+T {integration capacitance, sets noise, 5 x 5} 230 -150 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 500 -150 0 0 {name=C11 model=cap_cmim w=5u l=5u m=1 spiceprefix=X}
 C {lab_pin.sym} 500 -180 0 0 {name=p77 lab=dn}
 C {lab_pin.sym} 500 -120 0 0 {name=p78 lab=vss}
+T {5 x 5} 530 -150 0 0 0.2 0.2 {}

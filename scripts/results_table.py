@@ -1,0 +1,89 @@
+#!/usr/bin/env python3
+"""Writes doc/results.md from the values.csv that a signoff run leaves."""
+
+import argparse
+import csv
+import sys
+from pathlib import Path
+
+MODEL_BENCHES = ("model.", "agree.")
+COMMAND_BENCHES = {"logic.": "Icarus", "flow.": "OpenROAD flow"}
+
+
+def source(figure, netlist):
+    if figure.startswith(MODEL_BENCHES):
+        return "model, parameters from schematic block runs" if figure.startswith("model.") \
+            else "model against schematic"
+    for prefix, name in COMMAND_BENCHES.items():
+        if figure.startswith(prefix):
+            return name
+    return netlist or "schematic"
+
+
+def read_rows(values, config):
+    """Rows of values.csv with the figure and limits of each row from the configuration."""
+    import tomllib
+
+    specs = {}
+    for path in config:
+        data = tomllib.loads(Path(path).read_text())
+        for spec in data.get("spec", []):
+            specs[spec["name"]] = spec
+    if not Path(values).is_file():
+        raise SystemExit(f"results_table: no {values}")
+    rows = []
+    with open(values, newline="") as handle:
+        for record in csv.DictReader(handle):
+            for key in ("row", "where", "value", "unit", "netlist"):
+                if key not in record:
+                    raise SystemExit(f"results_table: {values} has no column {key}")
+            spec = specs.get(record["row"])
+            if spec is None:
+                raise SystemExit(f"results_table: row {record['row']} is in no configuration")
+            rows.append((record, spec))
+    if not rows:
+        raise SystemExit(f"results_table: {values} holds no row")
+    return rows
+
+
+def limit(spec):
+    parts = []
+    if "min" in spec:
+        parts.append(f"at least {spec['min']:g}")
+    if "max" in spec:
+        parts.append(f"at most {spec['max']:g}")
+    text = " and ".join(parts) or "reported"
+    if spec.get("statistic"):
+        text += f" ({spec['statistic']} of {spec.get('samples')})"
+    if spec.get("stretch"):
+        text += ", stretch"
+    return text
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--values", default="build/signoff/daptwostep/spec/values.csv")
+    parser.add_argument("--run", required=True, help="how the run is named in the table's heading")
+    parser.add_argument("--out", default="doc/results.md")
+    args = parser.parse_args(argv)
+
+    rows = read_rows(args.values, ["signoff/daptwostep.limits.toml", "signoff/daptwostep.toml"])
+    lines = [
+        "# Results",
+        "",
+        f"Written by scripts/results_table.py from the values of {args.run}. Do not edit.",
+        "Each value is the one signoff judged at that corner. A row of 30 samples shows its",
+        "statistic. No figure comes from an extracted layout yet.",
+        "",
+        "| Row | Limit | Corner | Value | Unit | Source |",
+        "|---|---|---|---|---|---|",
+    ]
+    for record, spec in rows:
+        lines.append(f"| {record['row']} | {limit(spec)} | {record['where']} | {record['value']} | "
+                     f"{record['unit']} | {source(spec['figure'], record['netlist'])} |")
+    Path(args.out).write_text("\n".join(lines) + "\n")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

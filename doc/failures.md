@@ -1,0 +1,56 @@
+# Design failures
+
+Each entry is a failure met while building the macro, with its cause and fix. Figures
+name the run that showed them.
+
+## Reset energy of the floating-top reset
+
+The plan budgeted 14.6 CVref^2 per conversion for the reference energy, counting only
+the forward moves of cycles 6 to 12. The golden model (`make energy`, ideal
+capacitors) gives 42.42 CVref^2, of which 31.88 is the reset, all drawn from vcm. The
+schematic run `signoff sim signoff/daptwostep.toml tran --corner typical` measured
+45.46 CVref^2. Cause: every array half that ends a conversion level with its partner
+must be pulled 0.5 V apart from it again while the top floats, and the half that lands
+on vcm takes its charge from vcm. Fix: none found. A search in the golden model over
+every reset of up to two floating moves, a tracking step and a held move finds none
+below 16 CVref^2 for the N array, and the all-to-vcm reset costs 32. The reference
+energy row is a stretch row and stays unmet with its figure.
+
+## Bootswitch Ron too high
+
+The first cut with 2 um switches gave 1.6 kohm at slow (bootswitch bench). The switches
+were widened to 3 um, which gives 1.08 kohm at slow.
+
+## Driver leakage near the limit
+
+A vcm path of 2 um by 0.5 um leaked 16.9 nA at fast with the plate parked at ground,
+close to the 20 nA budget (drv bench). Sweeping the length showed that 0.25 um has
+nearly the best product of on-resistance and leakage, and it leaks 9.9 nA at fast.
+
+## Comparator output reset devices too long
+
+Output reset devices of 6 um length gave wrong decisions, because their gate-drain
+capacitance pulled the faster-falling output down (comparator_speed bench, first cut).
+They were shortened to 1 um.
+
+## Comparator offset and noise over their limits
+
+The first-cut comparator gave a 3 sigma offset of 11.19 mV at 0.75 V (30 samples,
+typical) against 8 mV, and a noise estimate of 0.641 mV at fast against 0.5 mV
+(schematic). Cause: the latch dominates both, referred back through a first-stage gain
+of only 5 to 10 when the latch takes over, and at 1.0 V common mode the first stage
+loses its signal early. The fix is under way and the two rows stay in signoff/pending
+until it lands.
+
+## d_cosim ports wider than 32 bits
+
+A single 65-bit output vector did not compile in the library that ngspice's vlnggen
+builds, and a port of 33 to 64 bits would read the wrong bits. The wrapper splits the
+outputs into three ports of 22, 22 and 21 bits, and the build checks their order.
+
+## d_cosim vector order
+
+In a d_cosim pin list the first node is the top bit of the port. The first macro
+netlist listed the control's outputs from bit 0 up, which was caught by reading the
+generated model headers before the first whole-converter run. The generator now lists
+them from the top bit down, and the control's smoke deck checks the mapping.
