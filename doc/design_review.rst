@@ -55,7 +55,7 @@ the xschem schematics with estimated wire loads.
        paths and the comparator input pair sit.
      - serious
      - The driver's vcm path uses 0.25 um NMOS and 0.3 um PMOS devices, the
-       bootswitch clamp a 1 um NMOS, and the comparator input pair 1.5 um devices.
+       bootswitch clamp a 1 um NMOS, and the comparator input pair 0.7 um devices.
      - ``drv`` bench: Ron of the vcm path from 0 to 1.1 V at slow. ``tran`` at slow.
    * - 6
      - Top-plate parasitics scale every DAC move but not the sample, so the
@@ -91,8 +91,10 @@ the xschem schematics with estimated wire loads.
        codes 256, 512 and 768.
      - minor
      - The offset bench measures each sample at 0.5, 0.75 and 1.0 V.
-     - ``comparator_offset`` prints vos_mv, vos_cm050_mv and vos_cm100_mv.
-       Feeding them to the behavioural model waits for that model.
+     - ``comparator_offset`` prints vos_mv, vos_cm050_mv and vos_cm100_mv. The
+       ``model`` bench runs the same deck at its corner and gives the model the
+       offset against common mode. That run has no mismatch, so the model sees the
+       systematic part only (listed in signoff/pending).
    * - 11
      - The floating-top reset itself draws about 16 CVref^2 from vcm on each side:
        a half that ends level with its partner must be pulled 0.5 V apart from it
@@ -112,8 +114,9 @@ the xschem schematics with estimated wire loads.
        sets the steps at plus and minus half scale.
      - serious
      - The same 30 seeds are run at 0.5, 0.75 and 1.0 V, each held to 8 mV.
-     - Project rows ``comparator_offset_cm050`` and ``comparator_offset_cm100``.
-       The model's use of the table waits for the model.
+     - Project rows ``comparator_offset_cm050`` and ``comparator_offset_cm100``:
+       3.58 to 5.15 mV 3 sigma at typical over 30 samples (schematic, ``signoff
+       sim`` of comparator_offset).
    * - 13
      - During cycle 3 the top still holds a low sample (0.02 V) while a clamped
        midpoint would sit at 0.5 V, so the inner switch leaks into the sample.

@@ -37,10 +37,17 @@ They were shortened to 1 um.
 
 The first-cut comparator gave a 3 sigma offset of 11.19 mV at 0.75 V (30 samples,
 typical) against 8 mV, and a noise estimate of 0.641 mV at fast against 0.5 mV
-(schematic). Cause: the latch dominates both, referred back through a first-stage gain
-of only 5 to 10 when the latch takes over, and at 1.0 V common mode the first stage
-loses its signal early. The fix is under way and the two rows stay in signoff/pending
-until it lands.
+(schematic, comparator_offset and comparator_noise benches). The first diagnosis blamed
+the latch input devices. Shifting one gate at a time by 10 mV showed instead that the
+PMOS latch pair dominated, at 0.38 to 0.54 mV of input offset per mV, because the first
+stage had a gain of only 5 to 10 when the latch took over. Three attempts followed:
+more latch area at the same W/L (offset still about 7.3 mV 3 sigma at 1.0 V), a longer
+PMOS latch pair with a stronger latch tail (offset met, but kickback at fast 0.408 mV
+against 0.39 mV), and larger integration capacitors of 5 um by 5 um on top of that.
+The last one gives 3.80 to 5.15 mV 3 sigma over 0.5 to 1.0 V at typical (30 samples),
+0.219 mV of noise at fast and 0.315 mV of kickback at fast. The price is energy: 0.8 to
+1.5 pJ a decision against the plan's 150 fJ, about 3 uW at 200 kS/s, well inside the
+15 uW limit.
 
 ## d_cosim ports wider than 32 bits
 
