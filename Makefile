@@ -16,7 +16,7 @@ XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc \
 VECTORS := build/model/ctrl_vectors.txt
 
 .PHONY: all netlists cosim vectors check test logic logic-selftest cosim-smoke \
-	energy tran wake sndr corner clean
+	energy tran wake agree sndr corner clean
 
 all: netlists spice/daptwostep.spice cosim vectors
 
@@ -59,6 +59,9 @@ tran: corner all
 
 wake: corner all
 	signoff sim $(CONFIG) wake --corner $(CORNER)
+
+agree: corner all
+	signoff sim benches/long/agree.toml agree --corner $(CORNER)
 
 sndr:
 	$(PYTHON) model/adc.py --seed 1 --noise on

@@ -42,6 +42,14 @@ parasitic the model gives 45.44 CVref^2, and the schematic run of tran at typica
 measured 45.46 CVref^2. The reset cost is the reason the reference-energy row (15
 CVref^2, stretch) is not met (doc/failures.md).
 
+![Reference energy by phase, golden model](energy_by_phase.png)
+
+The behavioural model with the nominal design (2.2% top-plate parasitic, unit mismatch
+from the kit's figure, 0.35 mV comparator noise, seed 1) gives 59.7 dB SNDR for a
+-1 dBFS tone at 99.7 kHz. The plots are drawn by scripts/plots.py.
+
+![Model spectrum](model_spectrum.png)
+
 ## Figures
 
 doc/results.md lists every row of the specification with its corner, value and source
