@@ -61,7 +61,7 @@ wake: corner all
 	signoff sim $(CONFIG) wake --corner $(CORNER)
 
 agree: corner all
-	signoff sim benches/long/agree.toml agree --corner $(CORNER)
+	signoff sim $(CONFIG) agree --corner $(CORNER)
 
 sndr:
 	$(PYTHON) model/adc.py --seed 1 --noise on

@@ -5,7 +5,8 @@ set -euo pipefail
 root=$(cd "$(dirname "${BASH_SOURCE[0]}")/.." && pwd)
 export FLOW_HOME=${FLOW_HOME:-/opt/orfs/flow}
 export NUM_CORES=${NUM_CORES:-2}
-work=$root/build/flow
+# each signoff run gets its own folder, since runs of one bench may overlap
+work=${SIGNOFF_DIR:-$root/build}/flow
 design=ihp-sg13g2/sar_ctrl/base
 results=$work/results/$design
 reports=$work/reports/$design

@@ -55,18 +55,23 @@ specification's locked limits in signoff/daptwostep.limits.toml. Only a run whos
 line is SIGNOFF PASS is signed off. Items not met yet are listed with their reasons in
 signoff/pending, and a run with open items ends SIGNOFF OPEN.
 
-On a fresh machine of the project's kind (ngspice, xschem, Verilator, Icarus and the
-IHP SG13G2 kit under PDK_ROOT), two commands do the set-up and the work:
+On a fresh machine of the project's kind (ngspice, xschem, Verilator, Icarus, the
+OpenROAD flow and the IHP SG13G2 kit under PDK_ROOT), two commands do the work:
 
 ```
 make tran            # build everything, then convert eight inputs on transistors at typical
-bash .ci/run         # install what the tests use, then make check
+make check           # build, run the tests, then signoff run on every configuration
 ```
+
+`make check` needs pytest and numpy. `.ci/run` installs them in build/venv (and make and
+g++ if they are missing), then calls `make check`, which is what CI runs.
 
 `make check` builds everything from source, runs the tests, and runs `signoff run` on
 every configuration in signoff/. `make tran CORNER=slow` (or `fast`) runs the same bench
 at another corner, and an unknown corner stops with the list of corners. `make wake`
-releases pd mid-run. `make energy` prints the golden model's reference energy and
+releases pd mid-run. `make agree` runs the eight-input transistor conversion against the
+behavioural model with noise off.
+`make energy` prints the golden model's reference energy and
 unit-capacitor counts for the conventional and the two-step schemes. `make sndr` runs
 the behavioural model on a 2,048-point coherent sine.
 
@@ -76,6 +81,7 @@ the behavioural model on a 2,048-point coherent sine.
 | `make tran` | whole converter, eight conversions, one corner | about 19 minutes on one core |
 | `make wake` | power-down, release, five conversions | about 13 minutes |
 | `make energy` | golden model of the switching sequence | seconds |
+| `make agree` | model against the eight-input transistor run, one corner | about 20 minutes |
 | `make sndr` | behavioural model, nominal parameters | seconds |
 | `make check` | tests and every signoff configuration | see doc/design_review.rst |
 
