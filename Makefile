@@ -32,6 +32,12 @@ build/xschem/%.spice: xschem/%.sch xschem/xschemrc
 xschem/dac_array.sch: xschem/gen_dac_array.py
 	$(PYTHON) $< > $@
 
+xschem/bootswitch.sch xschem/drv.sch: xschem/%.sch: xschem/gen/%.py xschem/gen/schematic.py
+	cd xschem/gen && $(PYTHON) $*.py > ../$*.sch
+
+xschem/comparator.sch: xschem/gen/comparator.py xschem/gen/comparator_sizes.json
+	$(PYTHON) $< > $@
+
 spice/daptwostep.spice: spice/gen_daptwostep.py
 	$(PYTHON) $< > $@
 
@@ -72,6 +78,8 @@ test: all
 	$(MAKE) logic-selftest cosim-smoke
 
 check: test
+	@echo "== open items (signoff/pending)"
+	@cat signoff/pending
 	@for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  signoff run $$config || exit 1; \

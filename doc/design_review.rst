@@ -63,15 +63,17 @@ the xschem schematics with estimated wire loads.
      - serious
      - Top-plate wiring of 23 fF and a comparator and switch load kept near 2.5% of
        the array on each side, equal on both sides.
-     - ``tran``: the fitted gain at typical is 1.0225 and the inputs at plus and
-       minus 0.92 FS give codes 993 and 30 (schematic, typical), so nothing clips.
+     - ``tran`` in the full signoff run of commit 204495b: the fitted gain is 1.029 to
+       1.030 and the inputs at plus and minus 0.92 FS give codes 996 and 27 to 28 at
+       every corner (schematic), so nothing clips.
    * - 7
      - Cycle 4 is free only without parasitics; each percent of top and bottom
        parasitic adds about 1.1 and 1.3 CVref^2.
      - minor
      - ``make energy`` takes both parasitics.
      - Golden model with 2.2% top and 1% bottom parasitic gives 45.44 CVref^2;
-       ``tran`` at typical measured 45.46 CVref^2 (schematic).
+       the first ``tran`` at typical measured 45.46 CVref^2 (schematic,
+       ``signoff sim``, first-cut comparator).
    * - 8
      - A double-tail comparator has no operating point at the moment of decision,
        so .noise there gives onoise over zero.
@@ -84,8 +86,11 @@ the xschem schematics with estimated wire loads.
      - serious
      - tstep, tmax and ``minutes`` set on the long benches, faults aimed at short
        benches. signoff runs the corners side by side.
-     - One ``tran`` at typical took 19 minutes on one core (``signoff sim``,
-       schematic). The CI wall time is recorded in the README.
+     - One ``tran`` at typical took 19 minutes alone on one core (``signoff sim``).
+       In CI, signoff runs the corners side by side, and with eight runs at once
+       a ``tran`` or ``agree`` takes about 30 minutes. The full CI run of commit
+       204495b took 44.5 minutes on 8 cores, and its faults check reran only the
+       rows the faults aim at (78 s).
    * - 10
      - The comparator offset moves with its common mode, which moves DNL near
        codes 256, 512 and 768.
@@ -108,7 +113,8 @@ the xschem schematics with estimated wire loads.
        side. The floating-top reset is kept, and the reference-energy row stays
        unmet with its figure.
      - Golden model: reset 31.88, switching 10.54, whole cycle 42.42 CVref^2 ideal.
-       ``tran`` at typical: 45.46 CVref^2 (schematic).
+       ``tran`` in the full signoff run of commit 204495b: 47.7, 44.4 and 74.1
+       CVref^2 at typical, slow and fast (schematic).
    * - 12
      - The offset row is measured at 0.75 V alone, but the offset at 0.5 and 1.0 V
        sets the steps at plus and minus half scale.

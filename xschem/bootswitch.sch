@@ -4,6 +4,7 @@ K {}
 V {}
 S {}
 E {}
+T {typed out by xschem/gen/bootswitch.py, do not edit} -200 -700 0 0 0.3 0.3 {}
 C {ipin.sym} -200 -400 0 0 {name=p100 lab=vin}
 C {iopin.sym} -200 -370 0 0 {name=p101 lab=top}
 C {ipin.sym} -200 -340 0 0 {name=p102 lab=smp}

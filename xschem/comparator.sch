@@ -4,6 +4,7 @@ K {}
 V {}
 S {}
 E {}
+T {typed out by xschem/gen/comparator.py, do not edit} 50 -1000 0 0 0.3 0.3 {}
 C {ipin.sym} 50 -900 0 0 {name=P1 lab=inp}
 C {ipin.sym} 50 -870 0 0 {name=P2 lab=inn}
 C {ipin.sym} 50 -840 0 0 {name=P3 lab=clk}

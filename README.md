@@ -25,28 +25,33 @@ switches (see doc/design_review.rst, finding 1).
 
 ## Results
 
-Every figure below is from a transistor simulation of the xschem schematics with
-estimated wire loads, or from the Python model where marked, in the runs named. The DAC
-array is not drawn yet, so nothing here is from an extracted layout.
+Every figure below comes from the full `signoff run` of commit 204495b in a clean clone,
+as CI runs it (2026-12-24, 44.5 minutes on 8 cores), which ended SIGNOFF PASS. Transistor
+figures are from the xschem schematics with estimated wire loads; none is from an
+extracted layout, because the DAC array is not drawn yet. Model figures are from the
+Python model with parameters from block runs of the schematics at the same corner.
+doc/results.md lists every row of that run.
 
 | Figure | Limit | typical | slow | fast | Source |
 |---|---|---|---|---|---|
-| Valid codes of eight held inputs | 8 | 8 | 8 | see CI | tran, schematic |
-| Code error after offset and gain | 1.5 LSB typical, 3 LSB | 0.578 | 0.498 | see CI | tran, schematic |
-| Analog supply plus reference power | 15 uW (typical) | 1.15 uW | 4.19 uW | see CI | tran, schematic |
-| Reference energy (stretch) | 15 CVref^2 | 45.46 | 42.57 | see CI | tran, schematic |
-| Power-down current | 1 uA (fast) | | | 0.402 uA | wake, schematic |
-| Conversions to a valid code after pd | 2 | | | 1 | wake, schematic |
+| Valid codes of eight held inputs | 8 | 8 | 8 | 8 | tran, schematic |
+| Code error after offset and gain | 1.5 LSB typical, 3 LSB | 0.226 | 0.746 | 1.169 | tran, schematic |
+| Analog supply plus reference power | 15 uW at typical | 2.30 uW | | | tran, schematic |
+| Reference energy (stretch, unmet) | 15 CVref^2 | 47.7 | 44.4 | 74.1 | tran, schematic |
+| Power-down current | 1 uA at fast | | | 0.424 uA | wake, schematic |
+| Conversions to a valid code after pd | 1 to 2 | 1 | 1 | 1 | wake, schematic |
+| Comparator noise (estimate from .noise) | 0.5 mV | 0.145 | 0.120 | 0.219 | schematic |
+| Comparator offset, 3 sigma of 30, at 0.5 / 0.75 / 1.0 V | 8 mV | 4.08 / 4.27 / 5.15 | | | schematic |
+| SNDR, -1 dBFS near Nyquist | 56 dB | 60.8 | 60.9 | 60.6 | model |
+| DNL under mismatch (stretch) | 0.5 LSB | 0.042 | 0.042 | 0.042 | model |
+| Model against transistors, noise off | 1 LSB | 0 | 1 | 1 | model against schematic |
 | Logic bench failures, unknown outputs | 0, 0 | 0, 0 | | | Icarus |
-| Routing violations, worst slack | 0, >= 0 ns | | 122.8 / 0.37 ns | 124.0 / 0.12 ns | stock OpenROAD flow, setup / hold |
-| Logic power (report only) | | 17.85 uW | | | OpenROAD flow, default activity |
+| Routing violations | 0 | 0 | | | stock OpenROAD flow |
+| Worst setup / hold slack, 5% derate | 0 ns | | 122.8 / 0.37 | 124.0 / 0.12 | stock OpenROAD flow |
+| Logic power (report only) | | 17.9 uW | | | OpenROAD flow, default activity |
 
-The typical and slow figures of tran and the fast figures of wake come from single-corner
-`signoff sim` runs of these benches on the first whole-converter schematic. The flow
-figures come from `scripts/flow.sh`. The whole table, with the comparator, model and
-block rows at every corner, is in doc/results.md, which is written from the last full
-`signoff run` and names it.
-
+The reference-energy row is a stretch row and is not met: the reset alone costs about
+32 CVref^2 (doc/failures.md), and at fast the drivers' leakage from vcm adds more.
 ## Use
 
 The project needs the sign-off command `signoff`, which is installed on the project's
@@ -83,7 +88,7 @@ the behavioural model on a 2,048-point coherent sine.
 | `make energy` | golden model of the switching sequence | seconds |
 | `make agree` | model against the eight-input transistor run, one corner | about 20 minutes |
 | `make sndr` | behavioural model, nominal parameters | seconds |
-| `make check` | tests and every signoff configuration | see doc/design_review.rst |
+| `make check` | tests and every signoff configuration | about 45 minutes on 8 cores |
 
 ## Pins
 
@@ -103,7 +108,7 @@ the behavioural model on a 2,048-point coherent sine.
 
 | Folder | Contents |
 |---|---|
-| xschem/ | leaf cells: bootswitch, comparator, drv, dac_array (typed out by gen_dac_array.py) |
+| xschem/ | leaf cells bootswitch, comparator, drv and dac_array, typed out from device tables by the scripts in xschem/gen and by gen_dac_array.py |
 | spice/ | sar_core and the macro daptwostep (typed out by gen_daptwostep.py) |
 | rtl/ | conversion control sar_ctrl and its d_cosim wrapper |
 | model/ | golden charge model of the sequence (energy.py, sequence.py) and the behavioural model (adc.py) |

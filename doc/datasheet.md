@@ -29,7 +29,7 @@ reset. The first conversion starts on the third rising clock edge after pd falls
 | bootswitch | bootstrapped NMOS T-switch, midpoint clamped to vcm from cycle 4 | 3 um / 0.13 um switches, 120 fF bootstrap MIM, 1 um clamp |
 | dac_array | 512 cap_cmim units of 2.4 um square (9.0 fF), 100 dummies | P: pairs 64 to 1 and Crest of 2, N: two halves of 128 |
 | drv | PMOS to vref, NMOS plus PMOS to vcm, NMOS to ground, NAND3 interlock for break-before-make | vcm NMOS 2 um / 0.25 um |
-| comparator | double-tail dynamic comparator, NMOS input pair | see xschem/comparator.sch |
+| comparator | double-tail dynamic comparator, NMOS input pair | pair 24 um / 0.7 um, 5 um square integration MIMs, 0.8 to 1.5 pJ a decision |
 | sar_ctrl | 12-cycle sequencer with one-hot selects | 81 flip-flops after synthesis |
 
 ## Energy
@@ -38,8 +38,9 @@ The golden model (`make energy`) gives an average of 10.54 CVref^2 for the forwa
 moves, as the reference paper gives for its first part, and 31.88 CVref^2 for the reset,
 42.42 CVref^2 in all with ideal capacitors. The conventional scheme needs 1363.33
 CVref^2 with 2048 units against 512 here. With 2.2% top-plate and 1% bottom-plate
-parasitic the model gives 45.44 CVref^2, and the schematic run of tran at typical
-measured 45.46 CVref^2. The reset cost is the reason the reference-energy row (15
+parasitic the model gives 45.44 CVref^2. The full signoff run of commit 204495b
+measured 47.7, 44.4 and 74.1 CVref^2 at typical, slow and fast (tran, schematic), the
+last one raised by driver leakage from vcm. The reset cost is the reason the reference-energy row (15
 CVref^2, stretch) is not met (doc/failures.md).
 
 ![Reference energy by phase, golden model](energy_by_phase.png)

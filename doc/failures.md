@@ -16,6 +16,15 @@ every reset of up to two floating moves, a tracking step and a held move finds n
 below 16 CVref^2 for the N array, and the all-to-vcm reset costs 32. The reference
 energy row is a stretch row and stays unmet with its figure.
 
+## Driver leakage into the reference energy at fast
+
+The full signoff run of commit 204495b measured 74.1 CVref^2 of reference energy at fast
+against 47.7 at typical (tran, schematic). Cause: with the vcm path at 0.25 um length,
+each of the 17 drivers leaks about 10 nA at fast and 85 C (drv bench), and the 170 nA
+from vcm over a 5 us conversion is as much charge as the whole reset. Fix: not yet. The
+row is a stretch row, and drivers scaled to their loads would cut the leakage with the
+bottom-plate parasitic.
+
 ## Bootswitch Ron too high
 
 The first cut with 2 um switches gave 1.6 kohm at slow (bootswitch bench). The switches
