@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work against the specification and its locked
+Before design work the plan was read against the specification and its locked
 limits. Each finding below was shown with a worked case. A second reading of the plan
 added findings 11 to 14. The table gives the case, its severity, the fix (or why there
 is none) and the test or run that covers it. Figures name their run. "Golden model"
@@ -88,9 +88,9 @@ the xschem schematics with estimated wire loads.
        benches. signoff runs the corners side by side.
      - One ``tran`` at typical took 19 minutes alone on one core (``signoff sim``).
        In CI, signoff runs the corners side by side, and with eight runs at once
-       a ``tran`` or ``agree`` takes about 30 minutes. The full CI run of commit
-       204495b took 44.5 minutes on 8 cores, and its faults check reran only the
-       rows the faults aim at (78 s).
+       a ``tran`` or ``agree`` takes about 30 minutes. The full CI runs of commits
+       204495b and 4507bb1 took 44.5 and 36.8 minutes on 8 cores, and their faults
+       checks reran only the rows the faults aim at (78 and 84 s).
    * - 10
      - The comparator offset moves with its common mode, which moves DNL near
        codes 256, 512 and 768.

@@ -26,7 +26,8 @@ switches (see doc/design_review.rst, finding 1).
 ## Results
 
 Every figure below comes from the full `signoff run` of commit 204495b in a clean clone,
-as CI runs it (2026-12-24, 44.5 minutes on 8 cores), which ended SIGNOFF PASS. Transistor
+as CI runs it (2026-12-24, 44.5 minutes on 8 cores), which ended SIGNOFF PASS. The same
+run of commit 4507bb1, whose netlists are the same, gave identical values in 36.8 minutes. Transistor
 figures are from the xschem schematics with estimated wire loads; none is from an
 extracted layout, because the DAC array is not drawn yet. Model figures are from the
 Python model with parameters from block runs of the schematics at the same corner.
@@ -88,7 +89,7 @@ the behavioural model on a 2,048-point coherent sine.
 | `make energy` | golden model of the switching sequence | seconds |
 | `make agree` | model against the eight-input transistor run, one corner | about 20 minutes |
 | `make sndr` | behavioural model, nominal parameters | seconds |
-| `make check` | tests and every signoff configuration | about 45 minutes on 8 cores |
+| `make check` | tests and every signoff configuration | 37 to 45 minutes on 8 cores |
 
 ## Pins
 
