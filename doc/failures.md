@@ -16,6 +16,26 @@ every reset of up to two floating moves, a tracking step and a held move finds n
 below 16 CVref^2 for the N array, and the all-to-vcm reset costs 32. The reference
 energy row is a stretch row and stays unmet with its figure.
 
+## Comparator at 1.0 V common mode with a low supply at fast
+
+Each block's short bench was run at the supply crossings, fast devices at 85 C with
+1.08 V and slow devices at -20 C with 1.32 V (`signoff sim ... --at vdd=...`,
+schematic). Every row held except one. At fast with 1.08 V the comparator's first stage
+had a gain of -0.007 at 1.0 V common mode when the latch took over, against 6.3 at
+0.75 V, so the noise bench found no estimate there. Cause: with the inputs at 1.0 V the
+tail node sits at 0.78 V and the integrating nodes, precharged to only 1.08 V, run into
+it before the latch fires. Decisions at 0.5 LSB are still right (23 ns), but noise and
+offset at that point fall to the latch alone. Fix: not yet. The case is listed in
+signoff/pending. A later latch handover or a first stage with more headroom at high
+common mode are the candidates.
+
+| Bench | fast, 85 C, 1.08 V | slow, -20 C, 1.32 V |
+|---|---|---|
+| bootswitch droop | 0.041 LSB | 0.158 LSB |
+| drv settling, leakage | 28.3 ns, 10.9 nA | 45.6 ns, 0.0006 nA |
+| comparator decision | 23.0 ns | 27.7 ns |
+| comparator noise | no estimate at 1.0 V (see above) | 0.112 mV |
+
 ## Driver leakage into the reference energy at fast
 
 The full signoff run of commit 204495b measured 74.1 CVref^2 of reference energy at fast
