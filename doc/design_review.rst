@@ -31,7 +31,8 @@ the xschem schematics with estimated wire loads.
      - A bootswitch of 60 ohm leaks enough at fast to droop a held top plate by
        8 to 35 LSB.
      - serious
-     - Ron near 1 kohm (3 um devices, 1.08 kohm at slow) and a T-switch whose
+     - Ron near 1 kohm (3 um devices, 1.08 kohm at slow in the bootswitch bench,
+       schematic) and a T-switch whose
        midpoint is clamped to vcm in hold.
      - ``bootswitch`` bench: ron_max_kohm and droop_lsb at each corner, project
        row ``bootswitch_droop``. ``tran`` at fast with inputs at plus and minus

@@ -29,8 +29,8 @@ reset. The first conversion starts on the third rising clock edge after pd falls
 | bootswitch | bootstrapped NMOS T-switch, midpoint clamped to vcm from cycle 4 | 3 um / 0.13 um switches, 120 fF bootstrap MIM, 1 um clamp |
 | dac_array | 512 cap_cmim units of 2.4 um square (9.0 fF), 100 dummies | P: pairs 64 to 1 and Crest of 2, N: two halves of 128 |
 | drv | PMOS to vref, NMOS plus PMOS to vcm, NMOS to ground, NAND3 interlock for break-before-make | vcm NMOS 2 um / 0.25 um |
-| comparator | double-tail dynamic comparator, NMOS input pair | pair 24 um / 0.7 um, 5 um square integration MIMs, 0.8 to 1.5 pJ a decision |
-| sar_ctrl | 12-cycle sequencer with one-hot selects | 81 flip-flops after synthesis |
+| comparator | double-tail dynamic comparator, NMOS input pair | pair 24 um / 0.7 um, 5 um square integration MIMs, 0.8 to 1.5 pJ a decision (comparator_speed over the three corners, signoff sim, schematic) |
+| sar_ctrl | 12-cycle sequencer with one-hot selects | 81 flip-flops after Yosys synthesis in the stock flow |
 
 ## Energy
 
@@ -47,7 +47,7 @@ CVref^2, stretch) is not met (doc/failures.md).
 
 The behavioural model with the nominal design (2.2% top-plate parasitic, unit mismatch
 from the kit's figure, 0.35 mV comparator noise, seed 1) gives 59.7 dB SNDR for a
--1 dBFS tone at 99.7 kHz. The plots are drawn by scripts/plots.py.
+-1 dBFS tone at 99.7 kHz (`make sndr`, model). The plots are drawn by scripts/plots.py.
 
 ![Model spectrum](model_spectrum.png)
 
