@@ -1,156 +1,244 @@
-* bootswitch: Ron, track settling, droop in hold, start from an empty bootstrap cap, HD3
+* bootswitch: Ron, tracking, droop in hold, start from an empty bootstrap cap, sample and hold near Nyquist
 
 .param tclk = 416.667n
-.param ttrack = 625n
-.param ctop = 2.3p
+.param tconv = {12*tclk}
+.param amp = 0.446
+.param fin = {31/(64*tconv)}
 
-* ctop stands for one side's array, and every droop case moves its bottom plate at the start of cycle 4
+* Conversion k starts at (k - 1) tconv. The group's driver parks grp at ground in the
+* first half of cycle 1 and from cycle 3 on, smp is high in the first half of cycle 2
+* and hold from cycle 4 to the end. Conversion 1 charges the bootstrap caps and
+* conversion 2 holds the droop cases. The group case samples its ramp in conversions
+* 2 to 12 and the sine record takes one sample in each of conversions 2 to 65.
 
-* supplies
+* supplies, vcm for the clamps and vcm for the bottom plates apart
 vdd vdd 0 {vdd}
 vss vss 0 0
 vcms vcms 0 {vcm}
 rcm vcms vcm 100
+vcmbs vcmbs 0 {vcm}
+rcmb vcmbs vcmb 100
+vrefs vrefs 0 {vref}
+rref vrefs vref 100
 
-* clock-like controls through 50 ohm into kit buffers
+* vcm decoupled at the cells, 1 ns behind its 100 ohm
+xdcm vcm vss cparasitic C=10p
+
+* wiring of the reference nets to the cells
+xwcmb vcmb vss cparasitic C=100f
+xwref vref vss cparasitic C=100f
+
+* controls through 50 ohm into kit buffers
 .subckt ctl out in vdd vss
 r1 in a 50
 xb out a vdd vss sg13g2_buf_2
 .ends
+vsmp smp_s 0 pulse(0 {vdd} {tclk} 1n 1n {tclk/2-1n} {tconv})
+vhold hold_s 0 pulse({vdd} 0 0 1n 1n {3*tclk-1n} {tconv})
+vgnd gnd_s 0 pulse({vdd} 0 {tclk/2} 1n 1n {1.5*tclk-1n} {tconv})
 
-* ready: empty bootstrap cap, one clock cycle low, then track a 0 to 1.0 V step
+* The short cases stop after their conversions and rest in hold, with grp parked.
+* Fewer edges over the long record keep ngspice clear of the timestep failures
+* described at .tran.
+vsmp2 smp2_s 0 pulse(0 {vdd} {tclk} 1n 1n {tclk/2-1n} {tconv} 2)
+vhold2 hold2_s 0 pulse({vdd} 0 0 1n 1n {3*tclk-1n} {tconv} 2)
+vgnd2 gnd2_s 0 pulse({vdd} 0 {tclk/2} 1n 1n {1.5*tclk-1n} {tconv} 2)
+vsmp12 smp12_s 0 pulse(0 {vdd} {tclk} 1n 1n {tclk/2-1n} {tconv} 12)
+vhold12 hold12_s 0 pulse({vdd} 0 0 1n 1n {3*tclk-1n} {tconv} 12)
+vgnd12 gnd12_s 0 pulse({vdd} 0 {tclk/2} 1n 1n {1.5*tclk-1n} {tconv} 12)
+
+* One side of the array as load: 238 units to the bottom plates and 18 on grp, in
+* kit MIM capacitors of the same area and edge, with the array's wire loads. We lump
+* the units because with the 256-unit array cell as load the held tops drifted by
+* about 0.1 mV/us while the bootswitch drew 3 pA, a numerical effect of the units'
+* series resistors that a few lumped capacitors do not show.
+.subckt side top bot grp vss
+xmain top bot cap_cmim w=37.786e-6 l=37.786e-6
+xgroup top grp cap_cmim w=10.353e-6 l=10.353e-6
+xwtop top vss cparasitic C=23f
+xwbot bot vss cparasitic C=21.5f
+xwgrp grp vss cparasitic C=1.6f
+.ends
+
+* One bootswitch per case, each with its own buffers, supply meter and group driver.
+* The node order of every case is the same, because the post script reads the
+* largest voltage between nodes by position.
+.subckt case vin top grp smp_s hold_s gnd_s vcm vdd vref vss
+xs smp smp_s vdd vss ctl
+xh hold hold_s vdd vss ctl
+xg sel_gnd gnd_s vdd vss ctl
+xd vss vss sel_gnd grp vref vcm vdd vss drv
+xsw vin top grp smp hold vcm vdd vss bootswitch
+.ends
+
+* ready (r): empty bootstrap cap, one cycle low, then a 1.0 V input
+* settle (s): same input step in conversion 2 with the cap charged
 vinr vinr_s 0 1.0
 rinr vinr_s vinr 50
-vsr smpr_s 0 pwl(0 0 {tclk} 0 {tclk+1n} {vdd} {tclk+ttrack} {vdd} {tclk+ttrack+1n} 0)
-xsr smpr smpr_s vdd vss ctl
-xr vinr topr smpr vss vcm vdd vss bootswitch
-cr topr 0 {ctop}
-
-* settle: same step with the bootstrap cap charged
-vins vins_s 0 1.0
+vddr vddr vdd 0
+xr vinr topr grpr smp2_s hold2_s gnd2_s vcm vddr vref vss case
+vins vins_s 0 pwl(0 0 {tconv} 0 {tconv+1n} 1.0)
 rins vins_s vins 50
-xss smps smpr_s vdd vss ctl
-vdds vdds 0 {vdd}
-xs vins tops smps vss vcm vdds vss bootswitch
-cs tops 0 {ctop}
+vdds vdds vdd 0
+xs vins tops grps smp2_s hold2_s gnd2_s vcm vdds vref vss case
+xlr topr vcmb grpr vss side
+xls tops vcmb grps vss side
 
-* droop a: sample 0.02 V, top then moved to 0.77 V
+* droop a: sample 0.02 V, top moved to about 0.77 V in cycle 4
+* droop b: sample 0.98 V, top moved to about 0.36 V
 vina vina_s 0 0.02
 rina vina_s vina 50
-vsd smpd_s 0 pwl(0 0 {tclk/2} 0 {tclk/2+1n} {vdd} {2*tclk} {vdd} {2*tclk+1n} 0)
-vhd holdd_s 0 pwl(0 0 {3*tclk} 0 {3*tclk+1n} {vdd})
-xsa smpa smpd_s vdd vss ctl
-xha holda holdd_s vdd vss ctl
-xa vina topa smpa holda vcm vdd vss bootswitch
-ca topa bota {ctop}
-vba bota_s 0 pwl(0 0 {3*tclk} 0 {3*tclk+1n} 0.75)
+vdda vdda vdd 0
+xa vina topa grpa smp2_s hold2_s gnd2_s vcm vdda vref vss case
+vba bota_s 0 pwl(0 0 {tconv+3*tclk} 0 {tconv+3*tclk+1n} 0.82 {2*tconv} 0.82 {2*tconv+1n} 0)
 rba bota_s bota 50
-
-* droop b: sample 0.98 V, top then moved down to about 0.38 V
 vinb vinb_s 0 0.98
 rinb vinb_s vinb 50
-xsb smpb smpd_s vdd vss ctl
-xhb holdb holdd_s vdd vss ctl
-xb vinb topb smpb holdb vcm vdd vss bootswitch
-cb topb botb {ctop}
-vbb botb_s 0 pwl(0 0.75 {3*tclk} 0.75 {3*tclk+1n} 0.15)
+vddb vddb vdd 0
+xb vinb topb grpb smp2_s hold2_s gnd2_s vcm vddb vref vss case
+vbb botb_s 0 pwl(0 0.75 {tconv+3*tclk} 0.75 {tconv+3*tclk+1n} 0.15 {2*tconv} 0.15 {2*tconv+1n} 0.75)
 rbb botb_s botb 50
+xla topa bota grpa vss side
+xlb topb botb grpb vss side
 
-* droop c: sample 0.35 V, top then moved up to about 1.1 V
+* droop c: sample 0.35 V, top moved to about 1.1 V
+* group (g): input ramps from 0 to 1.0 V over 11 samples
 vinc vinc_s 0 0.35
 rinc vinc_s vinc 50
-xsc smpc smpd_s vdd vss ctl
-xhc holdc holdd_s vdd vss ctl
-xc vinc topc smpc holdc vcm vdd vss bootswitch
-cc topc botc {ctop}
-vbc botc_s 0 pwl(0 0 {3*tclk} 0 {3*tclk+1n} 0.75)
+vddc vddc vdd 0
+xc vinc topc grpc smp2_s hold2_s gnd2_s vcm vddc vref vss case
+vbc botc_s 0 pwl(0 0 {tconv+3*tclk} 0 {tconv+3*tclk+1n} 0.85 {2*tconv} 0.85 {2*tconv+1n} 0)
 rbc botc_s botc 50
+ving ving_s 0 pwl(0 0 {tconv+1.5*tclk} 0 {11*tconv+1.5*tclk} 1.0)
+ring ving_s ving 50
+vddg vddg vdd 0
+xg ving topg grpg smp12_s hold12_s gnd12_s vcm vddg vref vss case
+xlc topc botc grpc vss side
+xlg topg vcmb grpg vss side
 
-* Ron: track while vin ramps up at 0.5 V/us and top is held 10 mV above it
-vsn smpn_s 0 pwl(0 0 {tclk/2} 0 {tclk/2+1n} {vdd})
-xsn smpn smpn_s vdd vss ctl
-vinn vinn_s 0 pwl(0 0 1.5u 0 3.7u 1.1)
+* sample and hold of a -1 dBFS sine, 31 periods in 64 samples, P and N sides
+vinp vinp_s 0 sin({vcm} {amp} {fin})
+rinp vinp_s vinp 50
+vddp vddp vdd 0
+xp vinp topp grpp smp_s hold_s gnd_s vcm vddp vref vss case
+vinn vinn_s 0 sin({vcm} {-amp} {fin})
 rinn vinn_s vinn 50
-vtn topn_s 0 pwl(0 10m 1.5u 10m 3.7u 1.11)
-rtn topn_s topn_r 50
-vitn topn_r topn 0
-xn vinn topn smpn vss vcm vdd vss bootswitch
+vddn vddn vdd 0
+xn vinn topn grpn smp_s hold_s gnd_s vcm vddn vref vss case
+xlp topp vcmb grpp vss side
+xln topn vcmb grpn vss side
 
-* HD3: track a 100 kHz sine of -1 dBFS on the full array
-vinh vinh_s 0 sin(0.5 0.446 100k 1u)
-rinh vinh_s vinh 50
-xsh smph smpn_s vdd vss ctl
-xh vinh toph smph vss vcm vdd vss bootswitch
-ch toph 0 {ctop}
+* Ron (o): smp held high while vin ramps at 0.5 V/us, top and grp held 10 mV above vin
+vsmpo smpo_s 0 pwl(0 0 {tclk} 0 {tclk+1n} {vdd} 3.8u {vdd} 3.801u 0)
+vholdo holdo_s 0 pwl(0 0 3.9u 0 3.901u {vdd})
+vgndo gndo_s 0 0
+vino vino_s 0 pwl(0 0 1.5u 0 3.7u 1.1)
+rino vino_s vino 50
+vtop topo_s 0 pwl(0 10m 1.5u 10m 3.7u 1.11)
+rtop topo_s topo_r 50
+vitop topo_r topo 0
+vgrp grpo_s 0 pwl(0 10m 1.5u 10m 3.7u 1.11)
+rgrp grpo_s grpo_r 50
+vigrp grpo_r grpo 0
+vddo vddo vdd 0
+xo vino topo grpo smpo_s holdo_s gndo_s vcm vddo vref vss case
 
-.ic v(xr.boost)=0 v(xr.base)=0 v(xr.gate)=0 v(topr)=0
-.ic v(xs.boost)={vdd} v(xs.base)=0 v(xs.gate)=0 v(tops)=0
-.ic v(xa.boost)={vdd} v(xa.base)=0 v(xa.gate)=0 v(topa)=0.02 v(xa.mid)=0.02
-.ic v(xb.boost)={vdd} v(xb.base)=0 v(xb.gate)=0 v(topb)=0.98 v(xb.mid)=0.98
-.ic v(xc.boost)={vdd} v(xc.base)=0 v(xc.gate)=0 v(topc)=0.35 v(xc.mid)=0.35
-.ic v(xn.boost)={vdd} v(xn.base)=0 v(xn.gate)=0
-.ic v(xh.boost)={vdd} v(xh.base)=0 v(xh.gate)=0 v(toph)=0.5
+.ic v(xr.xsw.boost)=0 v(xr.xsw.base)=0 v(xr.xsw.gate)=0 v(topr)=0 v(grpr)=0
 
-.tran 1n 11.2u
-.save i(vdds) v(vinr) v(topr) v(vins) v(tops) v(topa) v(topb) v(topc) v(xa.mid) v(xb.mid) v(xc.mid)
-.save v(vina) v(vinb) v(vinc) v(vinn) v(topn) i(vitn) v(vinh) v(toph)
+* With a largest step of 20 ns ngspice stopped with a timestep too small a few ns
+* after some sampling edges, at a different edge for every small change of the deck.
+.tran 0.5n 325.5u 0 10n
+.save i(vdds) v(vcms) v(vcmb)
+.save v(vinr) v(topr) v(grpr) v(xr.xsw.gate) v(xr.xsw.mid) v(xr.xsw.boost) v(xr.xsw.base) v(xr.xsw.turn) v(xr.xsw.clamp) v(xr.xsw.smpb) v(xr.smp) v(xr.hold) v(vddr) v(vcm) v(vss)
+.save v(vins) v(tops) v(grps) v(xs.xsw.gate) v(xs.xsw.mid) v(xs.xsw.boost) v(xs.xsw.base) v(xs.xsw.turn) v(xs.xsw.clamp) v(xs.xsw.smpb) v(xs.smp) v(xs.hold) v(vdds)
+.save v(vina) v(topa) v(grpa) v(xa.xsw.gate) v(xa.xsw.mid) v(xa.xsw.boost) v(xa.xsw.base) v(xa.xsw.turn) v(xa.xsw.clamp) v(xa.xsw.smpb) v(xa.smp) v(xa.hold) v(vdda)
+.save v(vinb) v(topb) v(grpb) v(xb.xsw.gate) v(xb.xsw.mid) v(xb.xsw.boost) v(xb.xsw.base) v(xb.xsw.turn) v(xb.xsw.clamp) v(xb.xsw.smpb) v(xb.smp) v(xb.hold) v(vddb)
+.save v(vinc) v(topc) v(grpc) v(xc.xsw.gate) v(xc.xsw.mid) v(xc.xsw.boost) v(xc.xsw.base) v(xc.xsw.turn) v(xc.xsw.clamp) v(xc.xsw.smpb) v(xc.smp) v(xc.hold) v(vddc)
+.save v(ving) v(topg) v(grpg) v(xg.xsw.gate) v(xg.xsw.mid) v(xg.xsw.boost) v(xg.xsw.base) v(xg.xsw.turn) v(xg.xsw.clamp) v(xg.xsw.smpb) v(xg.smp) v(xg.hold) v(vddg)
+.save v(vinp) v(topp) v(grpp) v(xp.xsw.gate) v(xp.xsw.mid) v(xp.xsw.boost) v(xp.xsw.base) v(xp.xsw.turn) v(xp.xsw.clamp) v(xp.xsw.smpb) v(xp.smp) v(xp.hold) v(vddp)
+.save v(vinn) v(topn) v(grpn) v(xn.xsw.gate) v(xn.xsw.mid) v(xn.xsw.boost) v(xn.xsw.base) v(xn.xsw.turn) v(xn.xsw.clamp) v(xn.xsw.smpb) v(xn.smp) v(xn.hold) v(vddn)
+.save v(vino) v(topo) v(grpo) v(xo.xsw.gate) v(xo.xsw.mid) v(xo.xsw.boost) v(xo.xsw.base) v(xo.xsw.turn) v(xo.xsw.clamp) v(xo.xsw.smpb) v(xo.smp) v(xo.hold) v(vddo)
+.save i(vitop) i(vigrp)
 
 .control
 run
 let bad = 0
+let lsb = 1.953m
+let tclk = 416.667n
+let tconv = 12 * tclk
+let vcm_level = v(vcms)[0]
 
-* Ron over vin 0 to 1.0 V, from the pins
-let ron = abs((v(topn) - v(vinn)) / i(vitn))
+* Ron over vin 0 to 1.0 V, from the pins, for the top path and the group's switch
+let ron = abs((v(topo) - v(vino)) / i(vitop))
+let rong = abs((v(grpo) - v(vino)) / i(vigrp))
 let rmax = -1
+let gmax = -1
 meas tran rmax max ron from=1.5u to=3.5u
-if rmax < 0
+meas tran gmax max rong from=1.5u to=3.5u
+if rmax < 0 | gmax < 0
   let bad = bad + 1
 else
   let ron_max_kohm = rmax / 1k
+  let ron_grp_max_kohm = gmax / 1k
   echo ron_max_kohm = $&ron_max_kohm
+  echo ron_grp_max_kohm = $&ron_grp_max_kohm
 end
 foreach vin 0 0.25 0.5 0.75 1.0
   let r = -1
+  let rg = -1
   let tv = 1.5u + $vin * 2u
   meas tran r find ron at=$&tv
-  if r > 0
+  meas tran rg find rong at=$&tv
+  if r > 0 & rg > 0
     let rk = r / 1k
-    echo Ron at vin $vin V: $&rk kohm
+    let rgk = rg / 1k
+    echo Ron at vin $vin V: top $&rk kohm, group $&rgk kohm
   end
 end
 
-* track settling and the empty-cap start, 1 ns before the sampling edge
-let vs = -1
-let ts = -1
-meas tran vs find v(vins) at=1.0407u
-meas tran ts find v(tops) at=1.0407u
+* ready in conversion 1 and settle in conversion 2, 1 ns before smp falls
+let tr1 = 1.5 * tclk - 1n
+let ts1 = tconv + 1.5 * tclk - 1n
 let vr = -1
 let tr = -1
-meas tran vr find v(vinr) at=1.0407u
-meas tran tr find v(topr) at=1.0407u
-if vs < 0 | ts < 0 | vr < 0 | tr < 0
+let vs = -1
+let ts = -1
+let gs = -1
+meas tran vr find v(vinr) at=$&tr1
+meas tran tr find v(topr) at=$&tr1
+meas tran vs find v(vins) at=$&ts1
+meas tran ts find v(tops) at=$&ts1
+meas tran gs find v(grps) at=$&ts1
+if vr < 0 | tr < 0 | vs < 0 | ts < 0 | gs < 0
   let bad = bad + 1
 else
-  let settle_lsb = abs(vs - ts) / 1.953m
-  let ready_lsb = abs(vr - tr) / 1.953m
-  echo settle_lsb = $&settle_lsb
+  let ready_lsb = abs(vr - tr) / lsb
+  let settle_lsb = abs(vs - ts) / lsb
+  let grp_settle_mv = abs(vs - gs) * 1000
   echo ready_lsb = $&ready_lsb
+  echo settle_lsb = $&settle_lsb
+  echo grp_settle_mv = $&grp_settle_mv
 end
 let err = abs(v(vins) - v(tops))
+let band = lsb / 10
+let t0 = tconv + tclk
 let tin = -1
-meas tran tin when err=0.1953m fall=last from=0.42u to=1.04u
+meas tran tin when err=$&band fall=last from=$&t0 to=$&ts1
 if tin < 0
   let bad = bad + 1
 else
-  let track_settle_ns = (tin - 416.667n) / 1n
+  let track_settle_ns = (tin - t0) / 1n
   echo track_settle_ns = $&track_settle_ns
 end
 
-* supply current once settled, in track and in hold
+* supply current in conversion 2, late in tracking and over cycles 5 to 12
 let it = 1
 let ih = 1
-meas tran it avg i(vdds) from=0.9u to=1.0u
-meas tran ih avg i(vdds) from=2.5u to=4.5u
+let ta = tconv + 1.5 * tclk - 100n
+let tb = tconv + 4 * tclk
+let tc = 2 * tconv
+meas tran it avg i(vdds) from=$&ta to=$&ts1
+meas tran ih avg i(vdds) from=$&tb to=$&tc
 if it > 0.5 | ih > 0.5
   let bad = bad + 1
 else
@@ -160,7 +248,15 @@ else
   echo idd_hold_na = $&idd_hold_na
 end
 
-* droop: drift from 20 ns after sampling to the end of cycle 3, plus cycles 4 to 12
+* Droop from 20 ns after the sampling edge to the last decision, in three pieces
+* between the group's move (cycle 3) and the bottom move (cycle 4). The 30 ns after
+* each move are counted at the mean rate of the pieces.
+let tsam = tconv + 1.5 * tclk
+let tgrp = tconv + 2 * tclk
+let tmov = tconv + 3 * tclk
+let tend = tconv + 11.5 * tclk
+let span = (tgrp - 2n - tsam - 20n) + (tmov - 2n - tgrp - 30n) + (tend - tmov - 30n)
+let scale = (tend - tsam - 20n) / span
 let droop_lsb = -1
 let mid_err_mv = -1
 let pedestal_mv = -1
@@ -169,25 +265,36 @@ foreach case a b c
   let v2 = -9
   let v3 = -9
   let v4 = -9
+  let v5 = -9
+  let v6 = -9
   let vm = -9
-  meas tran v1 find v(top$case) at=853.3n
-  meas tran v2 find v(top$case) at=1248n
-  meas tran v3 find v(top$case) at=1280n
-  meas tran v4 find v(top$case) at=5000n
-  meas tran vm find v(x{$case}.mid) at=5000n
-  if v1 < -1 | v2 < -1 | v3 < -1 | v4 < -1 | vm < -1
+  let vi = -9
+  let t1 = tsam + 20n
+  let t2 = tgrp - 2n
+  let t3 = tgrp + 30n
+  let t4 = tmov - 2n
+  let t5 = tmov + 30n
+  meas tran vi find v(vin$case) at=$&tsam
+  meas tran v1 find v(top$case) at=$&t1
+  meas tran v2 find v(top$case) at=$&t2
+  meas tran v3 find v(top$case) at=$&t3
+  meas tran v4 find v(top$case) at=$&t4
+  meas tran v5 find v(top$case) at=$&t5
+  meas tran v6 find v(top$case) at=$&tend
+  meas tran vm find v(x{$case}.xsw.mid) at=$&tend
+  if v1 < -1 | v2 < -1 | v3 < -1 | v4 < -1 | v5 < -1 | v6 < -1 | vm < -1 | vi < -1
     let bad = bad + 1
   else
-    let d = abs((v2 - v1) + (v4 - v3)) / 1.953m
-    echo droop case $case: $&d LSB, top $&v1 to $&v4 V
+    let d = abs((v2 - v1) + (v4 - v3) + (v6 - v5)) * scale / lsb
+    echo droop case $case: $&d LSB, top $&v1 to $&v6 V
     if d > droop_lsb
       let droop_lsb = d
     end
-    let p = abs(v1 - v(vin$case)[0]) * 1000
+    let p = abs(v1 - vi) * 1000
     if p > pedestal_mv
       let pedestal_mv = p
     end
-    let e = abs(vm - 0.5) * 1000
+    let e = abs(vm - vcm_level) * 1000
     if e > mid_err_mv
       let mid_err_mv = e
     end
@@ -199,26 +306,82 @@ if droop_lsb >= 0
   echo pedestal_mv = $&pedestal_mv
 end
 
+* group input against vin at each sampling edge of the ramp, 0 to 1.0 V
+let grp_err_mv = -1
+let k = 1
+while k < 12
+  let tk = k * tconv + 1.5 * tclk - 1n
+  let vk = -9
+  let gk = -9
+  meas tran vk find v(ving) at=$&tk
+  meas tran gk find v(grpg) at=$&tk
+  if vk < -1 | gk < -1
+    let bad = bad + 1
+  else
+    let e = abs(vk - gk) * 1000
+    if e > grp_err_mv
+      let grp_err_mv = e
+    end
+  end
+  let k = k + 1
+end
+if grp_err_mv >= 0
+  echo grp_err_mv = $&grp_err_mv
+end
+
+* Held record for the post script: vin at each sampling edge, and the top in hold
+* just before the next conversion's smp rises.
+echo "vcm $&vcm_level" > samples
+echo "index vin_p held_p vin_n held_n" >> samples
+let k = 1
+while k < 65
+  let tk = k * tconv + 1.5 * tclk + 0.5n
+  let th = (k + 1) * tconv + tclk - 2n
+  let ip = -9
+  let hp = -9
+  let vn = -9
+  let hn = -9
+  meas tran ip find v(vinp) at=$&tk
+  meas tran hp find v(topp) at=$&th
+  meas tran vn find v(vinn) at=$&tk
+  meas tran hn find v(topn) at=$&th
+  if ip < -1 | hp < -1 | vn < -1 | hn < -1
+    let bad = bad + 1
+  else
+    echo "$&k $&ip $&hp $&vn $&hn" >> samples
+  end
+  let k = k + 1
+end
+
+* largest voltage between any two nodes of each bootswitch over the run
+set smp = ".smp"
+set hold = ".hold"
+set gate = ".xsw.gate"
+set mid = ".xsw.mid"
+set boost = ".xsw.boost"
+set base = ".xsw.base"
+set turn = ".xsw.turn"
+set clamp = ".xsw.clamp"
+set smpb = ".xsw.smpb"
+echo "case first second volts" > pairs
+foreach case r s a b c g p n o
+  let i = 0
+  foreach first vin$case top$case grp$case x$case$smp x$case$hold vcm vdd$case vss x$case$gate x$case$mid x$case$boost x$case$base x$case$turn x$case$clamp x$case$smpb
+    let j = 0
+    foreach second vin$case top$case grp$case x$case$smp x$case$hold vcm vdd$case vss x$case$gate x$case$mid x$case$boost x$case$base x$case$turn x$case$clamp x$case$smpb
+      if j > i
+        let m = vecmax(abs(v($first) - v($second)))
+        echo "$case $&i $&j $&m" >> pairs
+      end
+      let j = j + 1
+    end
+    let i = i + 1
+  end
+end
+
 if bad > 0
   echo bootswitch bench: $&bad measurement(s) failed
   quit 1
-end
-
-* HD3 over one period of the tracked sine
-linearize v(toph)
-let w = 2 * pi * 100k
-let win = (time ge 1.1u) & (time lt 11.1u)
-let n = mean(win)
-if n < 0.5
-  echo bootswitch bench: no HD3 window
-  quit 1
-else
-  let s1 = mean(win * v(toph) * sin(w * (time - 1u))) / n
-  let c1 = mean(win * v(toph) * cos(w * (time - 1u))) / n
-  let s3 = mean(win * v(toph) * sin(3 * w * (time - 1u))) / n
-  let c3 = mean(win * v(toph) * cos(3 * w * (time - 1u))) / n
-  let hd3_dbc = 10 * log10((s3 * s3 + c3 * c3) / (s1 * s1 + c1 * c1))
-  echo hd3_dbc = $&hd3_dbc
 end
 .endc
 .end

@@ -5,7 +5,8 @@ The first stage integrates its input-referred noise over T_int, which weights
 the spectrum with sinc^2(f T_int) (an equivalent bandwidth of 1/(2 T_int)).
 The latch noise, referred to its own input, is weighted by a single pole at the
 regeneration time constant (bandwidth 1/(4 tau)) and divided by the first-stage
-gain. The result is an estimate, not a periodic noise analysis.
+gain. The result is an estimate, not a periodic noise analysis. Each common
+mode is run at the corner's supply and at 1.08 V, and the worse one counts.
 """
 
 import math
@@ -14,8 +15,10 @@ import sys
 
 import numpy as np
 
-CASES = {"050": "vn_cm050_mv", "075": "vn_cm075_mv", "100": "vn_cm100_mv"}
-STAGE_KEYS = ("tint", "gain", "tau", "dvint")
+CASES = {"047": "vn_cm047_mv", "050": "vn_cm050_mv", "075": "vn_cm075_mv", "100": "vn_cm100_mv"}
+SUPPLIES = {"corner": "vn_corner_mv", "low": "vn_low_mv"}
+STAGE_KEYS = ("vdd", "tint", "gain", "tau", "dvint")
+LOW_SUPPLY = 1.08
 
 
 class NoiseInputError(Exception):
@@ -101,16 +104,22 @@ def main(argv):
         return 2
     try:
         results = {}
-        for case, name in CASES.items():
-            stage = read_stage(os.path.join(folder, f"stage_{case}"))
-            first = read_spectrum(os.path.join(folder, f"first_{case}"))
-            latch = read_spectrum(os.path.join(folder, f"latch_{case}"))
-            results[name] = 1e3 * comparator_noise(first, latch, stage)
+        for supply in SUPPLIES:
+            for case in CASES:
+                run = f"{case}_{supply}"
+                stage = read_stage(os.path.join(folder, f"stage_{run}"))
+                if supply == "low" and abs(stage["vdd"] - LOW_SUPPLY) > 1e-3:
+                    raise NoiseInputError(f"stage_{run}: supply {stage['vdd']} V, not {LOW_SUPPLY} V")
+                first = read_spectrum(os.path.join(folder, f"first_{run}"))
+                latch = read_spectrum(os.path.join(folder, f"latch_{run}"))
+                results[case, supply] = 1e3 * comparator_noise(first, latch, stage)
     except NoiseInputError as error:
         print(f"comparator_noise: {error}", file=sys.stderr)
         return 1
-    for name, value in results.items():
-        print(f"{name} = {value:.4f}")
+    for case, name in CASES.items():
+        print(f"{name} = {max(results[case, supply] for supply in SUPPLIES):.4f}")
+    for supply, name in SUPPLIES.items():
+        print(f"{name} = {max(results[case, supply] for case in CASES):.4f}")
     print(f"vn_mv = {max(results.values()):.4f}")
     return 0
 

@@ -25,12 +25,18 @@ xbp outp_buf outp vddb 0 sg13g2_buf_1
 xbn outn_buf outn vddb 0 sg13g2_buf_1
 
 .control
-* Bisection on the differential input over one decision each. The search
-* starts from +-40 mV, about 20 sigma, and stops after 14 halvings (5 uV).
+* Bisection on the differential input, one decision a step, read 60 ns
+* after the clock edge, well past the 40 ns decision limit. Eleven halvings
+* of +-20 mV (about 10 sigma) leave a bracket of 0.02 mV. A bound that never
+* moved means the flip lies outside the search, and an output pair that is
+* not complementary at the reading means no decision, so both fail the run.
 set failed = 0
-foreach case 075 050 100
+foreach case 075 047 050 100
   if $case = 075
     set cm = 0.75
+  end
+  if $case = 047
+    set cm = 0.47
   end
   if $case = 050
     set cm = 0.5
@@ -38,46 +44,47 @@ foreach case 075 050 100
   if $case = 100
     set cm = 1.0
   end
-  set low = -0.04
-  set high = 0.04
-  foreach bound $low $high
-    alterparam cm = $cm
-    alterparam vdiff = $bound
-    reset
-    tran 0.1n 218n
-    meas tran decided find v(outp_buf) at=217n
-    meas tran other find v(outn_buf) at=217n
-    let half = v(vdd)[0]/2
-    if $bound > 0
-      if decided < half
-        set failed = 1
-      end
-      if other > half
-        set failed = 1
-      end
-    else
-      if decided > half
-        set failed = 1
-      end
-      if other < half
-        set failed = 1
-      end
-    end
-  end
-  foreach step 1 2 3 4 5 6 7 8 9 10 11 12 13 14
+  set low = -0.02
+  set high = 0.02
+  set moved_low = 0
+  set moved_high = 0
+  foreach step 1 2 3 4 5 6 7 8 9 10 11
     let middle = ($low + $high)/2
     set middlev = "$&middle"
     alterparam cm = $cm
     alterparam vdiff = $middlev
     reset
-    tran 0.1n 218n
-    meas tran decided find v(outp_buf) at=217n
+    tran 0.1n 71n
+    let decided = -1
+    let other = -1
+    meas tran decided find v(outp_buf) at=70n
+    meas tran other find v(outn_buf) at=70n
     let half = v(vdd)[0]/2
-    if decided > half
-      set high = $middlev
-    else
-      set low = $middlev
+    if decided < 0
+      set failed = 1
     end
+    if other < 0
+      set failed = 1
+    end
+    if decided > half
+      if other > half
+        set failed = 1
+      end
+      set high = $middlev
+      set moved_high = 1
+    else
+      if other < half
+        set failed = 1
+      end
+      set low = $middlev
+      set moved_low = 1
+    end
+  end
+  if $moved_low = 0
+    set failed = 1
+  end
+  if $moved_high = 0
+    set failed = 1
   end
   let vos = 500*($low + $high)
   set vos_$case = "$&vos"
@@ -85,10 +92,11 @@ end
 
 if $failed = 0
   echo "vos_mv = $vos_075"
+  echo "vos_cm047_mv = $vos_047"
   echo "vos_cm050_mv = $vos_050"
   echo "vos_cm100_mv = $vos_100"
 else
-  echo "comparator_offset: the search bounds do not bracket the flip"
+  echo "comparator_offset: no clean decision, or the flip lies outside the search"
 end
 .endc
 .end

@@ -1,12 +1,13 @@
 comparator decision time, energy and kickback
 
 .param tper=416.667n thigh=208.333n
-.param vdiff=0.977m cm=0.75
+.param vdiff=0.977m cm=0.75 vsup={vdd}
+.csparam vcorner={vdd}
 
 * supplies, the output buffers on their own, and clock
-vdd vdd 0 {vdd}
-vddb vddb 0 {vdd}
-vclk clk_src 0 pulse(0 {vdd} 10n 1n 1n {thigh-1n} {tper})
+vdd vdd 0 {vsup}
+vddb vddb 0 {vsup}
+vclk clk_src 0 pulse(0 {vsup} 10n 1n 1n {thigh-1n} {tper})
 rclk clk_src clk 50
 
 * top plates: 2.3 pF to driven bottom plates, DC level through 10 Mohm
@@ -30,9 +31,13 @@ set worst_energy = 0
 set worst_kick = 0
 set worst_leak = 0
 set failed = 0
+set corner_vdd = "$&vcorner"
 
+* at the corner's supply and again at 1.08 V, the low end
+foreach vsup $corner_vdd 1.08
 foreach cm 0.45 0.75 1.05
   foreach sign 1 -1
+    alterparam vsup = $vsup
     alterparam cm = $cm
     alterparam vdiff = $sign*0.977m
     reset
@@ -68,7 +73,7 @@ foreach cm 0.45 0.75 1.05
     let energy_fj = 1e15*(evdd + eclk)
     let leak_na = -1e9*ileak
     let td_ns = 1e9*td
-    echo "run cm=$cm sign=$sign td_ns=$&td_ns energy_fj=$&energy_fj kick_mv=$&kick_mv leak_na=$&leak_na"
+    echo "run vdd=$vsup cm=$cm sign=$sign td_ns=$&td_ns energy_fj=$&energy_fj kick_mv=$&kick_mv leak_na=$&leak_na"
     if td < 0
       set failed = 1
     end
@@ -97,6 +102,7 @@ foreach cm 0.45 0.75 1.05
       set worst_leak = "$&leak_na"
     end
   end
+end
 end
 
 if $failed = 0

@@ -110,6 +110,7 @@ def reference_energy(values, conversions_run):
 
 
 def power_uw(values):
+    """Analog supply plus reference power: vdd, vref and vcm, not the control's vddd."""
     for key in ("charge_vref", "charge_vcm", "charge_vdd", "vdd", "duration"):
         if key not in values:
             raise RawError(f"no {key} in the raw file")
@@ -117,6 +118,34 @@ def power_uw(values):
         raise RawError("duration must be positive")
     joules = VREF * values["charge_vref"] + VCM * values["charge_vcm"] + values["vdd"] * values["charge_vdd"]
     return joules / values["duration"] * 1e6
+
+
+def vddd_current_ua(values):
+    """Mean current of the interface cells on vddd over the same window."""
+    for key in ("charge_vddd", "duration"):
+        if key not in values:
+            raise RawError(f"no {key} in the raw file")
+    if values["duration"] <= 0:
+        raise RawError("duration must be positive")
+    return values["charge_vddd"] / values["duration"] * 1e6
+
+
+def placement_lsb(conversions, gain, offset, targets=(256, 512, 768)):
+    """Distance in LSB from each input that is not at an end to its nearest aimed
+    transition, on the line fitted to the codes; the largest of them.
+
+    The fit gives code = gain * ideal + offset, and code k begins where that line
+    reaches k - 0.5.
+    """
+    if gain <= 0:
+        raise RawError("the fitted gain must be positive")
+    worst = 0.0
+    for conversion in conversions:
+        if abs(conversion["vd"]) >= 0.99 * VREF:
+            continue
+        position = gain * ideal(conversion["vd"]) + offset + 0.5
+        worst = max(worst, min(abs(position - k) for k in targets) / gain)
+    return worst
 
 
 def tran_figures(path):
@@ -132,7 +161,11 @@ def tran_figures(path):
     error, gain, offset = fit_error(points)
     lines.append(f"code_error_lsb = {error:.3f}")
     lines.append(f"fit gain {gain:.4f}, offset {offset:.2f} LSB")
+    if "step_gain" in values:
+        lines.append(f"gain from the step test {values['step_gain']:.4f}")
+    lines.append(f"placement_lsb = {placement_lsb(conversions, gain, offset):.3f}")
     lines.append(f"power_uw = {power_uw(values):.4f}")
+    lines.append(f"vddd_current_ua = {vddd_current_ua(values):.4f}")
     lines.append(f"energy_cvref2 = {reference_energy(values, len(conversions)):.2f}")
     lines.append(f"unit_ff = {values['unit_farad'] * 1e15:.3f}")
     return lines
@@ -169,10 +202,11 @@ def wake_figures(path, tolerance=2, window=32):
             break
     # a converter that never settles prints 4, past the last conversion judged
     lines.append(f"conversions_to_valid = {first if first is not None else 4}")
-    if "pd_current" in values:
-        lines.append(f"pd_current_ua = {values['pd_current'] * 1e6:.4f}")
-    else:
-        raise RawError("no pd_current in the raw file")
+    for key in ("pd_current", "pd_current_vddd"):
+        if key not in values:
+            raise RawError(f"no {key} in the raw file")
+    lines.append(f"pd_current_ua = {values['pd_current'] * 1e6:.4f}")
+    lines.append(f"pd_vddd_current_ua = {values['pd_current_vddd'] * 1e6:.4f}")
     return lines
 
 

@@ -47,7 +47,7 @@ vm3 out3_s out3 0
 xc cm_off cm_off cm_off out3 vref vcm vdd vss drv
 
 .tran 0.1n 2.8u
-.save v(out) i(vml) i(vmr) i(vmc) i(vmo) v(out2) v(vcm2) i(vm3)
+.save v(out) i(vml) i(vmr) i(vmc) i(vmo) v(out2) v(vcm2) i(vm3) v(vrefs) v(vcms)
 
 .control
 run
@@ -55,23 +55,37 @@ let bad = 0
 let lsb = 1.953m
 let band = lsb / 10
 
-* settling to 0.1 LSB of the value at the end of each slot
+* Settling to 0.1 LSB of the level that the driver is selected to, as the bench's
+* sources deliver it. A change that never comes within the band in its slot is
+* printed with the whole slot.
 let settle_ns = -1
 let shoot_fc = -1
 let level_err_mv = -1
+let vref_level = v(vrefs)[0]
+let vcm_level = v(vcms)[0]
 compose edges values 300n 600n 900n 1200n 1500n 1800n
-compose levels values 0.5 1.0 0.0 1.0 0.5 0.0
+let levels = vector(6) * 0
+let levels[0] = vcm_level
+let levels[1] = vref_level
+let levels[3] = vref_level
+let levels[4] = vcm_level
 * the source that is left at each change, 1 vref, 2 vcm, 3 ground
 compose leaving values 3 2 1 3 1 2
 let k = 0
 while k < 6
   let t0 = edges[k]
   let t1 = t0 + 299n
+  let lvl = levels[k]
   let vf = -9
   meas tran vf find v(out) at=$&t1
-  let err = abs(v(out) - vf)
+  let err = abs(v(out) - lvl)
   let tin = -1
-  meas tran tin when err=$&band fall=last from=$&t0 to=$&t1
+  if vf > -1 & abs(vf - lvl) >= band
+    let tin = t1
+    echo change at $&t0: not within 0.1 LSB of $&lvl V by the end of its slot
+  else
+    meas tran tin when err=$&band fall=last from=$&t0 to=$&t1
+  end
   let qr = 1
   let qc = 1
   let ql = 1
@@ -86,7 +100,6 @@ while k < 6
     if ts > settle_ns
       let settle_ns = ts
     end
-    let lvl = levels[k]
     let lerr = abs(vf - lvl) * 1000
     if lerr > level_err_mv
       let level_err_mv = lerr

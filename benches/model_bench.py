@@ -1,15 +1,18 @@
 #!/usr/bin/env python3
 """Behavioural model at signoff's corner: block runs give its parameters.
 
-model: SNDR and DNL of the model, noise on.
-agree: the eight-input transistor run against the model with noise off.
+model: SNDR, DNL and INL of the model over the comparator's mismatch samples and many capacitor draws, noise on.
+agree: the eight-input transistor run against the model with noise off, no mismatch.
 """
 
+import dataclasses
 import json
 import os
 import re
+import resource
 import subprocess
 import sys
+import time
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -22,7 +25,34 @@ import conversion  # noqa: E402
 STDCELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 SPICEINIT = "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
 UNITS_PER_SIDE = 256
-TRAN_INPUTS = ("vd0", "vd1", "vd2", "vd3", "vd4", "vd5", "vd6", "vd7")
+TRAN_CONVERSIONS = 8
+
+BLOCKS_DECK = ROOT / "benches/model_blocks.sp"
+OFFSET_DECK = ROOT / "benches/comparator_offset.sp"
+NOISE_DECK = ROOT / "benches/comparator_noise.sp"
+NOISE_SCRIPT = ROOT / "benches/comparator_noise.py"
+BOOTSWITCH_DECK = ROOT / "benches/bootswitch.sp"
+BOOTSWITCH_SCRIPT = ROOT / "benches/bootswitch.py"
+
+# top voltages at which model_blocks.sp measures the loads
+BIAS_VOLTS = ("0.00", "0.25", "0.50", "0.75", "1.00")
+
+# offset figures of comparator_offset.sp and the common mode of each
+OFFSET_FIGURES = {"vos_cm047_mv": 0.47, "vos_cm050_mv": 0.5, "vos_mv": 0.75, "vos_cm100_mv": 1.0}
+OFFSET_REQUIRED = ("vos_cm050_mv", "vos_mv", "vos_cm100_mv")
+
+# Seeds 1 to 30 are the samples that signoff draws for the comparator's own offset rows.
+OFFSET_SAMPLES = 30
+CAPACITOR_SEEDS = 150
+PERCENTILE = 95
+
+SAMPLING_FIGURES = ("sample_k1", "sample_k2", "sample_k3")
+MISMATCH_SECTIONS = ("MOSlv", "MOShv", "RES", "CAP", "HBT")
+
+LOG_ERRORS = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation\(s\) aborted|"
+                        r"interrupted due to error|simulation interrupted|Timestep too small|doAnalyses: TRAN|"
+                        r"no such command|^Undefined parameter|Unable to open input file|"
+                        r"^Too (few|many) parameters for subcircuit", re.M | re.I)
 
 
 class BenchError(RuntimeError):
@@ -39,11 +69,37 @@ def environment():
 
 def deck_body(path):
     """A project deck without its title line, with $ROOT resolved."""
-    lines = Path(path).read_text().splitlines()
+    path = Path(path)
+    if not path.is_file():
+        raise BenchError(f"no deck at {path}")
+    lines = path.read_text().splitlines()
     return "\n".join(lines[1:]).replace("$ROOT", str(ROOT)) + "\n"
 
 
-def run_deck(folder, name, body, env, timeout_count=None):
+def mismatch_header(text, seed):
+    """signoff's corner header turned into one mismatch sample: the kit's _mismatch sections and a seed."""
+    if not isinstance(seed, int) or seed < 1:
+        raise BenchError(f"a mismatch seed must be a whole number from 1, got {seed!r}")
+    lines, changed = [], set()
+    for line in text.splitlines():
+        found = re.match(r"^(\.lib\s+\S*corner(\w+)\.lib\s+)(\w+)\s*$", line)
+        if found and found[2] in MISMATCH_SECTIONS:
+            section = found[3] if found[3].endswith("_mismatch") else found[3] + "_mismatch"
+            line = found[1] + section
+            changed.add(found[2])
+        elif re.match(r"^\.option\b", line, re.I):
+            if not re.search(r"\bseed=\d+", line):
+                raise BenchError(f"the header's .option line sets no seed: {line}")
+            line = re.sub(r"\bseed=\d+", f"seed={seed}", line)
+            changed.add("seed")
+        lines.append(line)
+    missing = [name for name in (*MISMATCH_SECTIONS, "seed") if name not in changed]
+    if missing:
+        raise BenchError(f"the corner header has no {', '.join(missing)} line to draw mismatch from")
+    return "\n".join(lines) + "\n"
+
+
+def run_deck(folder, name, body, env, header=None):
     """Run one deck at the corner in its own folder; any ngspice failure stops the bench."""
     folder.mkdir(parents=True, exist_ok=True)
     pdk_root = os.environ.get("PDK_ROOT", "/opt/pdk")
@@ -51,34 +107,42 @@ def run_deck(folder, name, body, env, timeout_count=None):
     (folder / ".spiceinit").write_text(spiceinit + "\nset num_threads=1\n")
     deck = "\n".join([
         f"* {name} at {env['SIGNOFF_CORNER']}",
-        f".include {env['SIGNOFF_HEADER']}",
+        f".include {header or env['SIGNOFF_HEADER']}",
         ".option reltol=1e-4 method=gear",
         f".include {env['SIGNOFF_NETLIST']}",
         f".include {Path(pdk_root, STDCELLS)}",
         body,
     ])
     (folder / f"{name}.sp").write_text(deck)
-    run_env = dict(os.environ, PDK_ROOT=pdk_root, PDK="ihp-sg13g2")
+    run_env = dict(os.environ, PDK_ROOT=pdk_root, PDK="ihp-sg13g2", SIGNOFF_DIR=str(folder))
     with open(folder / f"{name}.log", "w") as log:
         status = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log,
                                 stderr=subprocess.STDOUT, env=run_env).returncode
     text = (folder / f"{name}.log").read_text()
-    if status != 0 or re.search(r"^\s*(Error|ERROR)\b|simulation interrupted|doAnalyses: TRAN", text, re.M):
+    if status != 0 or LOG_ERRORS.search(text):
         raise BenchError(f"{name} failed at {env['SIGNOFF_CORNER']}, see {folder / (name + '.log')}")
     return text
 
 
 def read_values(path, names):
-    values = {}
-    if not Path(path).is_file():
+    """'name value' lines of a file; every wanted name must be there exactly once."""
+    path = Path(path)
+    if not path.is_file():
         raise BenchError(f"no {path}")
-    for line in Path(path).read_text().splitlines():
+    values = {}
+    for line in path.read_text().splitlines():
+        if not line.strip() or line.startswith("*"):
+            continue
         words = line.split()
-        if len(words) == 2:
-            try:
-                values[words[0]] = float(words[1])
-            except ValueError:
-                raise BenchError(f"{path}: cannot read '{line}'") from None
+        if len(words) != 2:
+            raise BenchError(f"{path}: cannot read '{line}'")
+        try:
+            value = float(words[1])
+        except ValueError:
+            raise BenchError(f"{path}: cannot read '{line}'") from None
+        if words[0] in values:
+            raise BenchError(f"{path}: {words[0]} twice")
+        values[words[0]] = value
     missing = [name for name in names if name not in values]
     if missing:
         raise BenchError(f"{path}: no {', '.join(missing)}")
@@ -86,63 +150,217 @@ def read_values(path, names):
 
 
 def figure(text, name):
-    found = re.findall(rf"^{name} = (-?[0-9.eE+-]+)\s*$", text, re.M)
+    found = re.findall(rf"^\s*{name}\s*=\s*(\S+)\s*$", text, re.M)
     if len(found) != 1:
         raise BenchError(f"expected one '{name} = number' line, found {len(found)}")
-    return float(found[0])
+    try:
+        value = float(found[0])
+    except ValueError:
+        raise BenchError(f"{name} is not a number: {found[0]!r}") from None
+    if value != value or value in (float("inf"), float("-inf")):
+        raise BenchError(f"{name} is not finite: {found[0]!r}")
+    return value
 
 
-def parameters(env, noise=True):
-    """Model parameters from block runs at the corner."""
-    work = Path(env["SIGNOFF_DIR"])
+# ---------------------------------------------------------------------------
+# block runs
 
-    run_deck(work / "blocks", "blocks", deck_body(ROOT / "benches/model_blocks.sp"), env)
-    blocks = read_values(work / "blocks/blocks.txt",
-                         ("unit_farad", "array_p_farad", "array_n_farad", "comparator_farad", "switch_farad"))
-    unit = blocks["unit_farad"]
-    wiring_p = blocks["array_p_farad"] - UNITS_PER_SIDE * unit
-    wiring_n = blocks["array_n_farad"] - UNITS_PER_SIDE * unit
-    if min(unit, wiring_p, wiring_n, blocks["comparator_farad"], blocks["switch_farad"]) < 0:
-        raise BenchError(f"a block capacitance came out negative: {blocks}")
-    load = blocks["comparator_farad"] + blocks["switch_farad"]
+def top_loads(values):
+    """Unit capacitor and each top's parasitic in fF against its voltage, from model_blocks.sp."""
+    unit = values["unit_farad"]
+    if unit <= 0:
+        raise BenchError(f"the unit capacitor came out at {unit} F")
+    wiring = {side: values[f"array_{side}_farad"] - UNITS_PER_SIDE * unit for side in ("p", "n")}
+    for side, farad in wiring.items():
+        if farad < 0:
+            raise BenchError(f"the {side.upper()} array's wiring came out negative: {farad} F")
+    tables = {"p": {}, "n": {}}
+    for bias in BIAS_VOLTS:
+        switch = values[f"switch_farad_at_{bias}"]
+        for side in ("p", "n"):
+            comparator = values[f"comparator_{side}_farad_at_{bias}"]
+            if comparator <= 0 or switch <= 0:
+                raise BenchError(f"a load at {bias} V came out at or below zero: comparator {comparator}, switch {switch}")
+            tables[side][float(bias)] = (wiring[side] + comparator + switch) * 1e15
+    return unit * 1e15, tables
 
-    offset_text = run_deck(work / "offset", "offset", deck_body(ROOT / "benches/comparator_offset.sp"), env)
-    offsets = {0.5: figure(offset_text, "vos_cm050_mv"), 0.75: figure(offset_text, "vos_mv"),
-               1.0: figure(offset_text, "vos_cm100_mv")}
 
-    noise_mv = 0.0
-    if noise:
-        run_deck(work / "noise", "noise", deck_body(ROOT / "benches/comparator_noise.sp"), env)
-        result = subprocess.run([sys.executable, str(ROOT / "benches/comparator_noise.py"), str(work / "noise")],
-                                capture_output=True, text=True)
-        if result.returncode != 0:
-            raise BenchError(f"comparator noise estimate failed: {result.stderr.strip()}")
-        noise_mv = figure(result.stdout, "vn_mv")
+def blocks(env):
+    work = Path(env["SIGNOFF_DIR"]) / "blocks"
+    run_deck(work, "blocks", deck_body(BLOCKS_DECK), env)
+    names = ["unit_farad", "array_p_farad", "array_n_farad"]
+    for bias in BIAS_VOLTS:
+        names += [f"comparator_p_farad_at_{bias}", f"comparator_n_farad_at_{bias}", f"switch_farad_at_{bias}"]
+    return top_loads(read_values(work / "blocks.txt", names))
 
-    values = adc.Parameters(
-        unit_ff=unit * 1e15,
-        top_parasitic_p_ff=(wiring_p + load) * 1e15,
-        top_parasitic_n_ff=(wiring_n + load) * 1e15,
+
+def offset_table(text, deck_text):
+    """Offsets in mV by common mode from one run of comparator_offset.sp.
+
+    vos_cm047_mv is required once the deck prints it.
+    """
+    wanted = list(OFFSET_REQUIRED)
+    if "vos_cm047_mv" in deck_text:
+        wanted.append("vos_cm047_mv")
+    table = {OFFSET_FIGURES[name]: figure(text, name) for name in wanted}
+    return dict(sorted(table.items()))
+
+
+def offsets(env, samples):
+    """The comparator's offset table of each mismatch sample (seeds 1 to samples), or the nominal one."""
+    work = Path(env["SIGNOFF_DIR"]) / "offset"
+    deck_text = OFFSET_DECK.read_text() if OFFSET_DECK.is_file() else ""
+    body = deck_body(OFFSET_DECK)
+    if samples == 0:
+        return [offset_table(run_deck(work / "nominal", "offset", body, env), deck_text)]
+    header = Path(env["SIGNOFF_HEADER"]).read_text()
+    tables = []
+    for seed in range(1, samples + 1):
+        folder = work / f"sample_{seed}"
+        folder.mkdir(parents=True, exist_ok=True)
+        (folder / "header.spice").write_text(mismatch_header(header, seed))
+        text = run_deck(folder, "offset", body, env, header=folder / "header.spice")
+        tables.append(offset_table(text, deck_text))
+    return tables
+
+
+def sampling_coefficients(env):
+    """k1, k2 and k3 of the held error from the bootswitch bench and its script at the corner."""
+    work = Path(env["SIGNOFF_DIR"]) / "bootswitch"
+    if not BOOTSWITCH_SCRIPT.is_file():
+        raise BenchError(f"no sampling-error script at {BOOTSWITCH_SCRIPT}")
+    run_deck(work, "run", deck_body(BOOTSWITCH_DECK), env)
+    result = subprocess.run([sys.executable, str(BOOTSWITCH_SCRIPT), str(work)], capture_output=True, text=True,
+                            env=dict(os.environ, SIGNOFF_DIR=str(work)))
+    (work / "script.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise BenchError(f"{BOOTSWITCH_SCRIPT.name} failed: {result.stderr.strip()}")
+    return {name: figure(result.stdout, name) for name in SAMPLING_FIGURES}
+
+
+def comparator_noise(env):
+    work = Path(env["SIGNOFF_DIR"]) / "noise"
+    run_deck(work, "noise", deck_body(NOISE_DECK), env)
+    result = subprocess.run([sys.executable, str(NOISE_SCRIPT), str(work)], capture_output=True, text=True)
+    if result.returncode != 0:
+        raise BenchError(f"comparator noise estimate failed: {result.stderr.strip()}")
+    return figure(result.stdout, "vn_mv")
+
+
+def parameters(env, noise):
+    """Model parameters from block runs at the corner, with a nominal offset table."""
+    unit_ff, tables = blocks(env)
+    coefficients = sampling_coefficients(env)
+    return adc.Parameters(
+        unit_ff=unit_ff,
+        top_parasitic_p_ff=tables["p"],
+        top_parasitic_n_ff=tables["n"],
         temperature_c=float(env["SIGNOFF_TEMP"]),
-        comparator_noise_mv=noise_mv,
-        comparator_offset_mv=offsets,
+        comparator_noise_mv=comparator_noise(env) if noise else 0.0,
+        **coefficients,
     )
-    record = {field: getattr(values, field) for field in
-              ("unit_ff", "top_parasitic_p_ff", "top_parasitic_n_ff", "temperature_c", "comparator_noise_mv")}
-    record["comparator_offset_mv"] = {str(k): v for k, v in offsets.items()}
+
+
+# ---------------------------------------------------------------------------
+# figures over the samples
+
+def worst_sndr(values):
+    """The lowest SNDR and its index."""
+    if not values:
+        raise BenchError("no SNDR to judge")
+    index = min(range(len(values)), key=lambda i: values[i])
+    return values[index], index
+
+
+def sample_of_seed(seed, samples):
+    """Offset sample paired with a capacitor seed: seeds 1, 31, 61 ... take sample 1."""
+    return (seed - 1) % samples
+
+
+def model_figures(base, tables, capacitor_seeds=CAPACITOR_SEEDS, percentile=PERCENTILE):
+    """SNDR of each offset sample and linearity of each capacitor seed, with its paired offset sample."""
+    if not tables:
+        raise BenchError("no offset samples")
+    sndr_values = []
+    for index, table in enumerate(tables):
+        parameters = dataclasses.replace(base, comparator_offset_mv=table)
+        sndr_values.append(adc.sine_figures(parameters, seed=index + 1, noise=True)["sndr_db"])
+
+    linearity = []
+    for seed in range(1, capacitor_seeds + 1):
+        index = sample_of_seed(seed, len(tables))
+        parameters = dataclasses.replace(base, comparator_offset_mv=tables[index])
+        values = adc.linearity_figures(adc.Converter(parameters, seed=seed, noise=False))
+        values.update(seed=seed, sample=index + 1)
+        linearity.append(values)
+
+    sndr_db, sndr_index = worst_sndr(sndr_values)
+    dnl_percentile, dnl_worst = adc.spread([v["dnl_lsb"] for v in linearity], percentile)
+    inl_percentile, inl_worst = adc.spread([v["inl_lsb"] for v in linearity], percentile)
+    worst_dnl = max(linearity, key=lambda v: v["dnl_lsb"])
+    return {
+        "sndr_db": sndr_db,
+        "sndr_sample": sndr_index + 1,
+        "sndr_values": sndr_values,
+        "dnl_lsb": dnl_worst,
+        "dnl_percentile_lsb": dnl_percentile,
+        "inl_lsb": inl_worst,
+        "inl_percentile_lsb": inl_percentile,
+        "worst_dnl": worst_dnl,
+        "range_margin_lsb": min(v["range_margin_lsb"] for v in linearity),
+        "gain": min(v["gain"] for v in linearity),
+    }
+
+
+def cpu_seconds():
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime, children.ru_utime + children.ru_stime
+
+
+def run_model(env):
+    start = time.monotonic()
+    base = parameters(env, noise=True)
+    tables = offsets(env, OFFSET_SAMPLES)
+    work = Path(env["SIGNOFF_DIR"])
+    record = base.record()
+    record["comparator_offset_mv"] = [{f"{k:g}": v for k, v in t.items()} for t in tables]
     (work / "parameters.json").write_text(json.dumps(record, indent=1) + "\n")
-    return values
+
+    result = model_figures(base, tables)
+    worst = result["worst_dnl"]
+    own, children = cpu_seconds()
+    print(f"parameters from block runs at {env['SIGNOFF_CORNER']} in {work / 'parameters.json'}")
+    print(f"top load at 0.5 V in fF: P {base.top_parasitic_p_ff[0.5]:.2f}, N {base.top_parasitic_n_ff[0.5]:.2f}; "
+          f"sampling error k1 {base.sample_k1:.3e}, k2 {base.sample_k2:.3e}, k3 {base.sample_k3:.3e}")
+    print(f"SNDR over {len(tables)} offset samples, worst from sample {result['sndr_sample']}; "
+          f"DNL and INL over {CAPACITOR_SEEDS} capacitor seeds, each with offset sample (seed - 1) mod {len(tables)} + 1")
+    print(f"worst DNL at code {worst['worst_dnl_code']}, capacitor seed {worst['seed']}, offset sample {worst['sample']}")
+    print(f"sndr_db = {result['sndr_db']:.2f}")
+    print(f"enob = {adc.enob(result['sndr_db']):.2f}")
+    print(f"dnl_lsb = {result['dnl_lsb']:.3f}")
+    print(f"dnl_p{PERCENTILE}_lsb = {result['dnl_percentile_lsb']:.3f}")
+    print(f"inl_lsb = {result['inl_lsb']:.3f}")
+    print(f"inl_p{PERCENTILE}_lsb = {result['inl_percentile_lsb']:.3f}")
+    print(f"range_margin_lsb = {result['range_margin_lsb']:.2f}")
+    print(f"gain = {result['gain']:.4f}")
+    print(f"CPU time {own + children:.0f} s (simulations {children:.0f} s, model {own:.0f} s), "
+          f"wall {time.monotonic() - start:.0f} s")
 
 
-def tran_inputs():
-    text = (ROOT / "benches/tran.sp").read_text()
-    values = []
-    for name in TRAN_INPUTS:
-        found = re.findall(rf"^\.param {name} = (-?[0-9.]+)\s*$", text, re.M)
-        if len(found) != 1:
-            raise BenchError(f"benches/tran.sp: no single .param {name}")
-        values.append(float(found[0]))
-    return values
+def converted_inputs(conversions):
+    """The differential inputs that the transistor run converted, as its raw file records them.
+
+    tran.sp places some of them by the gain of its own step test, so they are read
+    back rather than taken from the deck.
+    """
+    if len(conversions) != TRAN_CONVERSIONS:
+        raise BenchError(f"{len(conversions)} conversions in the raw file, expected {TRAN_CONVERSIONS}")
+    inputs = [c["vd"] for c in conversions]
+    for vd in inputs:
+        if not -1.0 <= vd <= 1.0:
+            raise BenchError(f"a recorded input lies outside plus and minus 1.0 V: {vd}")
+    return inputs
 
 
 def code_difference(transistor, model):
@@ -154,27 +372,15 @@ def code_difference(transistor, model):
     return max(abs(m - t) for m, t in zip(model, transistor))
 
 
-def run_model(env):
-    values = parameters(env, noise=True)
-    result = adc.figures(values, seed=1, noise=True)
-    print(f"parameters (from block runs at {env['SIGNOFF_CORNER']}): "
-          + ", ".join(f"{k} {v}" for k, v in json.loads((Path(env['SIGNOFF_DIR']) / 'parameters.json').read_text()).items()))
-    print(f"sndr_db = {result['sndr_db']:.2f}")
-    print(f"enob = {result['enob']:.2f}")
-    print(f"dnl_lsb = {result['dnl_lsb']:.3f}")
-    print(f"inl_lsb = {result['inl_lsb']:.3f}")
-
-
 def run_agree(env):
-    values = parameters(env, noise=False)
+    base = parameters(env, noise=False)
+    values = dataclasses.replace(base, mismatch_scale=0.0, comparator_offset_mv=offsets(env, 0)[0])
     work = Path(env["SIGNOFF_DIR"])
+    (work / "parameters.json").write_text(json.dumps(values.record(), indent=1) + "\n")
     run_deck(work / "tran", "tran", deck_body(ROOT / "benches/tran.sp"), env)
     conversions, _ = conversion.read_raw(work / "tran/tran_raw.txt")
     transistor = [conversion.decode(c) for c in conversions]
-    inputs = tran_inputs()
-    recorded = [c["vd"] for c in conversions]
-    if [round(v, 6) for v in recorded] != [round(v, 6) for v in inputs]:
-        raise BenchError(f"the raw file's inputs {recorded} are not the deck's {inputs}")
+    inputs = converted_inputs(conversions)
     model = adc.held_codes(inputs, values, seed=1)
     for vd, t, m in zip(inputs, transistor, model):
         print(f"input {vd * 1e3:.1f} mV: transistors {t}, model {m}")

@@ -1,59 +1,90 @@
-* model parameters: unit capacitor, array with its wiring, comparator and switch loads
+* model parameters: unit capacitor, array wiring, comparator and switch loads against top voltage
+
+.param bias = 0.5
+.param ramp = 0.05
 
 vdd vdd 0 {vdd}
 
-* unit capacitor, 1 V/us ramp
+* Every load below is ramped up by 50 mV in 1 us through its bias and back down.
+* The current taken on the way down is subtracted, which removes leakage into the
+* node (an off switch at 85 C leaks nA, as much as 70 fF of ramp current).
 xunit unit_top 0 cap_cmim w=2.4e-6 l=2.4e-6
-vunit unit_top 0 pwl(0 0 1u 1)
+vunit unit_src 0 pwl(0 {bias-ramp/2} 1u {bias+ramp/2} 2u {bias-ramp/2})
+runit unit_src unit_top 50
 
-* whole array, every bottom plate grounded, tops ramped 0.5 to 0.6 V
-xdac topp topn 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 dac_array
-vtopp topp 0 pwl(0 0.5 1u 0.6)
-vtopn topn 0 pwl(0 0.5 1u 0.6)
+* whole array, every bottom plate grounded, each top ramped by itself
+xdac topp topn 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 dac_array
+vtopp topp_src 0 pwl(0 {bias-ramp/2} 1u {bias+ramp/2} 2u {bias-ramp/2})
+rtopp topp_src topp 50
+vtopn topn_src 0 pwl(0 {bias-ramp/2} 1u {bias+ramp/2} 2u {bias-ramp/2})
+rtopn topn_src topn 50
 
-* comparator input with the clock low, as during every DAC move
-vclk clk 0 0
-vcinn cinn 0 0.5
-vcinp cinp 0 pwl(0 0.5 1u 0.6)
-xcmp cinp cinn clk outp outn vdd 0 comparator
-xbp outp_buf outp vdd 0 sg13g2_buf_1
-xbn outn_buf outn vdd 0 sg13g2_buf_1
+* Each comparator input is ramped through the bias while the other one stands at
+* it, as in cycles 4 to 12 where one top moves and the other stands, so the
+* coupling between the inputs is counted. The clock is low, as during every move.
+vclk clk_src 0 0
+rclk clk_src clk 50
+vstand stand_src 0 {bias}
+rstandp stand_src cp_inn 50
+rstandn stand_src cn_inp 50
+vcmpp cp_src 0 pwl(0 {bias-ramp/2} 1u {bias+ramp/2} 2u {bias-ramp/2})
+rcmpp cp_src cp_inp 50
+vcmpn cn_src 0 pwl(0 {bias-ramp/2} 1u {bias+ramp/2} 2u {bias-ramp/2})
+rcmpn cn_src cn_inn 50
+xcmpp cp_inp cp_inn clk cp_outp cp_outn vdd 0 comparator
+xcpp cp_outp_buf cp_outp vdd 0 sg13g2_buf_1
+xcpn cp_outn_buf cp_outn vdd 0 sg13g2_buf_1
+xcmpn cn_inp cn_inn clk cn_outp cn_outn vdd 0 comparator
+xcnp cn_outp_buf cn_outp vdd 0 sg13g2_buf_1
+xcnn cn_outn_buf cn_outn vdd 0 sg13g2_buf_1
 
-* sampling switch in hold, seen from the top plate
-vsmp smp 0 0
-vhold hold 0 {vdd}
-vsvin svin 0 0.5
-vsvcm svcm 0 0.5
-vstop stop 0 pwl(0 0.5 1u 0.6)
-xsw svin stop smp hold svcm vdd 0 bootswitch
+* sampling switch in hold, seen from the top plate, its group net grounded
+vsmp smp_src 0 0
+rsmp smp_src smp 50
+vhold hold_src 0 {vdd}
+rhold hold_src hold 50
+vsvin svin_src 0 {vcm}
+rsvin svin_src svin 50
+vsvcm svcm_src 0 {vcm}
+rsvcm svcm_src svcm 100
+vsgrp sgrp_src 0 0
+rsgrp sgrp_src sgrp 50
+vstop stop_src 0 pwl(0 {bias-ramp/2} 1u {bias+ramp/2} 2u {bias-ramp/2})
+rstop stop_src stop 50
+xsw svin stop sgrp smp hold svcm vdd 0 bootswitch
 
-.tran 5n 1u
+.tran 5n 2u
 
 .control
-run
-let i_unit = 0
-let i_topp = 0
-let i_topn = 0
-let i_comparator = 0
-let i_switch = 0
-meas tran i_unit find i(vunit) at=0.5u
-meas tran i_topp find i(vtopp) at=0.5u
-meas tran i_topn find i(vtopn) at=0.5u
-meas tran i_comparator find i(vcinp) at=0.5u
-meas tran i_switch find i(vstop) at=0.5u
-if (i_unit = 0) | (i_topp = 0) | (i_topn = 0) | (i_comparator = 0) | (i_switch = 0)
-  echo "model_blocks: a current measure failed"
+set failed = 0
+echo "* written by benches/model_blocks.sp" > blocks.txt
+foreach bias 0.00 0.25 0.50 0.75 1.00
+  alterparam bias = $bias
+  reset
+  tran 5n 2u
+  let slope = 0.05/1u
+  foreach source vunit vtopp vtopn vcmpp vcmpn vstop
+    let i_up = 0
+    let i_down = 0
+    meas tran i_up find i($source) at=0.5u
+    meas tran i_down find i($source) at=1.5u
+    if (i_up = 0) | (i_down = 0)
+      echo "model_blocks: the current of $source at $bias V was not measured"
+      set failed = 1
+    end
+    let c_$source = (i_down - i_up)/(2*slope)
+  end
+  if $bias = 0.50
+    echo "unit_farad $&c_vunit" >> blocks.txt
+    echo "array_p_farad $&c_vtopp" >> blocks.txt
+    echo "array_n_farad $&c_vtopn" >> blocks.txt
+  end
+  echo "comparator_p_farad_at_$bias $&c_vcmpp" >> blocks.txt
+  echo "comparator_n_farad_at_$bias $&c_vcmpn" >> blocks.txt
+  echo "switch_farad_at_$bias $&c_vstop" >> blocks.txt
+end
+if $failed = 1
   quit 1
 end
-let c_unit = abs(i_unit)/1e6
-let c_topp = abs(i_topp)/1e5
-let c_topn = abs(i_topn)/1e5
-let c_comparator = abs(i_comparator)/1e5
-let c_switch = abs(i_switch)/1e5
-echo "unit_farad $&c_unit" > blocks.txt
-echo "array_p_farad $&c_topp" >> blocks.txt
-echo "array_n_farad $&c_topn" >> blocks.txt
-echo "comparator_farad $&c_comparator" >> blocks.txt
-echo "switch_farad $&c_switch" >> blocks.txt
 .endc
 .end

@@ -1,72 +1,24 @@
-* tran: eight held inputs converted back to back on transistors
+* tran: one warm-up conversion, then eight held inputs converted back to back on transistors
 
-.include $ROOT/spice/sar_core.spice
-.include $ROOT/spice/daptwostep.spice
-.model sar_ctrl_model d_cosim simulation="$ROOT/build/cosim/sar_ctrl_cosim.so"
+.include $ROOT/benches/macro.inc
+
+* KLU and a looser relative tolerance take this run from about 22 to under 11 minutes
+* on one core; codes are unchanged and charges move by under 2% (doc/results.md)
+.option klu reltol=1e-3
+.include $ROOT/benches/top_step.inc
 
 .param period = {1/2.4e6}
-* cycle 1 of the first conversion starts on the third rising clk edge after pd falls
+* cycle 1 of the warm-up conversion starts on the third rising clk edge after pd falls
 .param release = {2.1*period}
 .param start = {release + (3 - 0.6)*period}
 .param conv = {12*period}
 
-* inputs in volts, differential, around vcm
-.param vd0 = 0.8
-.param vd1 = 0.48
-.param vd2 = -0.8
-.param vd3 = 0.92
-.param vd4 = -0.92
-.param vd5 = 0.0031
-.param vd6 = 0.2537
-.param vd7 = -0.5113
-
-* supplies, reference and common mode through real impedance
-vdd vdd 0 {vdd}
-vddd vddd 0 {vdd}
-vref vref_src 0 {vref}
-rref vref_src vref 100
-vcm vcm_src 0 {vcm}
-rcm vcm_src vcm 100
-
-* clock and power-down, 50 ohm and 1 ns edges
-vclk clk_src 0 pulse(0 {vdd} {period/2} 1n 1n {period/2 - 1n} {period})
-rclk clk_src clk 50
-vpd pd_src 0 pwl(0 {vdd} {release} {vdd} {release + 1n} 0)
-rpd pd_src pd 50
-
-* each input changes early in cycle 1, while the tops float
-vinp inp_src 0 pwl(0 {vcm + vd0/2}
-+ {start + 1*conv + 10n} {vcm + vd0/2} {start + 1*conv + 11n} {vcm + vd1/2}
-+ {start + 2*conv + 10n} {vcm + vd1/2} {start + 2*conv + 11n} {vcm + vd2/2}
-+ {start + 3*conv + 10n} {vcm + vd2/2} {start + 3*conv + 11n} {vcm + vd3/2}
-+ {start + 4*conv + 10n} {vcm + vd3/2} {start + 4*conv + 11n} {vcm + vd4/2}
-+ {start + 5*conv + 10n} {vcm + vd4/2} {start + 5*conv + 11n} {vcm + vd5/2}
-+ {start + 6*conv + 10n} {vcm + vd5/2} {start + 6*conv + 11n} {vcm + vd6/2}
-+ {start + 7*conv + 10n} {vcm + vd6/2} {start + 7*conv + 11n} {vcm + vd7/2})
-vinn inn_src 0 pwl(0 {vcm - vd0/2}
-+ {start + 1*conv + 10n} {vcm - vd0/2} {start + 1*conv + 11n} {vcm - vd1/2}
-+ {start + 2*conv + 10n} {vcm - vd1/2} {start + 2*conv + 11n} {vcm - vd2/2}
-+ {start + 3*conv + 10n} {vcm - vd2/2} {start + 3*conv + 11n} {vcm - vd3/2}
-+ {start + 4*conv + 10n} {vcm - vd3/2} {start + 4*conv + 11n} {vcm - vd4/2}
-+ {start + 5*conv + 10n} {vcm - vd4/2} {start + 5*conv + 11n} {vcm - vd5/2}
-+ {start + 6*conv + 10n} {vcm - vd5/2} {start + 6*conv + 11n} {vcm - vd6/2}
-+ {start + 7*conv + 10n} {vcm - vd6/2} {start + 7*conv + 11n} {vcm - vd7/2})
-rinp inp_src vinp 50
-rinn inn_src vinn 50
-
-* macro, with pin loads of one kit gate each
-xadc vinp vinn vref vcm clk pd d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 eoc vdd vddd 0 daptwostep
-xl0 d0_l d0 vddd 0 sg13g2_inv_1
-xl1 d1_l d1 vddd 0 sg13g2_inv_1
-xl2 d2_l d2 vddd 0 sg13g2_inv_1
-xl3 d3_l d3 vddd 0 sg13g2_inv_1
-xl4 d4_l d4 vddd 0 sg13g2_inv_1
-xl5 d5_l d5 vddd 0 sg13g2_inv_1
-xl6 d6_l d6 vddd 0 sg13g2_inv_1
-xl7 d7_l d7 vddd 0 sg13g2_inv_1
-xl8 d8_l d8 vddd 0 sg13g2_inv_1
-xl9 d9_l d9 vddd 0 sg13g2_inv_1
-xle eoc_l eoc vddd 0 sg13g2_inv_1
+* warm-up input in volts, differential around vcm; the control block sets the eight held
+* inputs (both ends, then half an LSB either side of the steps at 0 and near plus and
+* minus 0.5 V, placed by the gain of the step test) before the first of them
+.param vdw = 0.8
+vinp inp_src 0 pwl(0 {vcm + vdw/2})
+vinn inn_src 0 pwl(0 {vcm - vdw/2})
 
 * drawn unit capacitor, measured at this corner
 xunit unit_top 0 cap_cmim w=2.4e-6 l=2.4e-6
@@ -76,31 +28,89 @@ vunit unit_top 0 pwl(0 0 1u 1)
 .csparam conv = {conv}
 .csparam period = {period}
 .csparam vdd_value = {vdd}
-.csparam vd0 = {vd0}
-.csparam vd1 = {vd1}
-.csparam vd2 = {vd2}
-.csparam vd3 = {vd3}
-.csparam vd4 = {vd4}
-.csparam vd5 = {vd5}
-.csparam vd6 = {vd6}
-.csparam vd7 = {vd7}
-
-.tran 1n {start + 8*conv + period} 0 2n
+.csparam vcm_value = {vcm}
+.csparam vdw = {vdw}
 
 .control
-save v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) v(d8) v(d9) v(eoc) i(vref) i(vcm) i(vdd) i(vunit)
-run
-let t0 = start
-let t8 = start + 8*conv
+save v(step_p) v(step_n) v(step_topp) v(step_topn)
+save v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) v(d8) v(d9) v(eoc) i(vref) i(vcm) i(vdd) i(vddd) i(vunit)
+let tstop = start + 9*conv + period
+stop when time = 1.05u
+tran 1n $&tstop 0 10n
+
+* Gain from the step test, 1/r - 18/256, with r the differential step of the tops for
+* a step of one side's bottom plates (its own top's move less the other top's).
+let before = 0
+let after = 0
+let other = 0
+let still = 0
+let bottom = 0
+meas tran before find v(step_topp) at=490n
+meas tran after find v(step_topp) at=640n
+meas tran other find v(step_topn) at=490n
+meas tran still find v(step_topn) at=640n
+meas tran bottom find v(step_p) at=640n
+let ratio_p = (after - before - still + other)/bottom
+meas tran before find v(step_topn) at=790n
+meas tran after find v(step_topn) at=940n
+meas tran other find v(step_topp) at=790n
+meas tran still find v(step_topp) at=940n
+meas tran bottom find v(step_n) at=940n
+let ratio_n = (after - before - still + other)/bottom
+if (ratio_p < 0.8) | (ratio_p > 1) | (ratio_n < 0.8) | (ratio_n > 1)
+  echo "tran: the step test failed, ratios $&ratio_p and $&ratio_n"
+  quit 1
+end
+let gain = (1/ratio_p + 1/ratio_n)/2 - 18/256
+echo "value step_gain $&gain" > tran_raw.txt
+
+* inputs aimed half an LSB either side of the steps, set before the first of them
+let lsb = 2/1024/gain
+let inputs = vector(9)
+let inputs[0] = vdw
+let inputs[1] = 1.0
+let inputs[2] = -1.0
+let inputs[3] = 0.5/gain + lsb/2
+let inputs[4] = -0.5/gain - lsb/2
+let inputs[5] = lsb/2
+let inputs[6] = 0.5/gain - lsb/2
+let inputs[7] = -0.5/gain + lsb/2
+let inputs[8] = -lsb/2
+let points_p = vector(34)
+let points_n = vector(34)
+let points_p[1] = vcm_value + inputs[0]/2
+let points_n[1] = vcm_value - inputs[0]/2
+let k = 1
+while k < 9
+  let i = 4*k - 2
+  let ta = start + k*conv + 10e-9
+  let points_p[i] = ta
+  let points_n[i] = ta
+  let points_p[i + 1] = vcm_value + inputs[k - 1]/2
+  let points_n[i + 1] = vcm_value - inputs[k - 1]/2
+  let points_p[i + 2] = ta + 1e-9
+  let points_n[i + 2] = ta + 1e-9
+  let points_p[i + 3] = vcm_value + inputs[k]/2
+  let points_n[i + 3] = vcm_value - inputs[k]/2
+  let k = k + 1
+end
+alter @vinp[pwl] = points_p
+alter @vinn[pwl] = points_n
+resume
+
+let t0 = start + conv
+let t8 = start + 9*conv
 let q_vref = 0
 let q_vcm = 0
 let q_vdd = 0
+let q_vddd = 0
 let i_unit = 0
 meas tran q_vref integ i(vref) from=$&t0 to=$&t8
 meas tran q_vcm integ i(vcm) from=$&t0 to=$&t8
 meas tran q_vdd integ i(vdd) from=$&t0 to=$&t8
+meas tran q_vddd integ i(vddd) from=$&t0 to=$&t8
 meas tran i_unit find i(vunit) at=0.5u
-if (q_vref = 0) | (q_vcm = 0) | (q_vdd = 0) | (i_unit = 0)
+if (q_vref = 0) | (q_vcm = 0) | (q_vdd = 0) | (q_vddd = 0) | (i_unit = 0)
   echo "tran: a charge measure failed"
   quit 1
 end
@@ -108,26 +118,19 @@ let unit = abs(i_unit)/1e6
 let qr = -q_vref
 let qc = -q_vcm
 let qd = -q_vdd
+let qdd = -q_vddd
 let dur = t8 - t0
-echo "value unit_farad $&unit" > tran_raw.txt
+echo "value unit_farad $&unit" >> tran_raw.txt
 echo "value charge_vref $&qr" >> tran_raw.txt
 echo "value charge_vcm $&qc" >> tran_raw.txt
 echo "value charge_vdd $&qd" >> tran_raw.txt
+echo "value charge_vddd $&qdd" >> tran_raw.txt
 echo "value vdd $&vdd_value" >> tran_raw.txt
 echo "value duration $&dur" >> tran_raw.txt
-let inputs = vector(8)
-let inputs[0] = vd0
-let inputs[1] = vd1
-let inputs[2] = vd2
-let inputs[3] = vd3
-let inputs[4] = vd4
-let inputs[5] = vd5
-let inputs[6] = vd6
-let inputs[7] = vd7
 let n = 0
 while n < 8
-  let ts = start + (n + 1)*conv + period/2
-  let vdn = inputs[n]
+  let ts = start + (n + 2)*conv + period/2
+  let vdn = inputs[n + 1]
   * a failed measure keeps the old value, so start every bit undefined
   let b9 = vdd_value/2
   let b8 = b9

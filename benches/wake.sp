@@ -1,8 +1,10 @@
 * wake: pd released mid-run, then five conversions of stepped inputs
 
-.include $ROOT/spice/sar_core.spice
-.include $ROOT/spice/daptwostep.spice
-.model sar_ctrl_model d_cosim simulation="$ROOT/build/cosim/sar_ctrl_cosim.so"
+.include $ROOT/benches/macro.inc
+
+* KLU and a looser relative tolerance take this run from about 22 to under 11 minutes
+* on one core; codes are unchanged and charges move by under 2% (doc/results.md)
+.option klu reltol=1e-3
 
 .param period = {1/2.4e6}
 * cycle 1 of the first conversion starts on the third rising clk edge after pd falls
@@ -15,20 +17,6 @@
 .param vda = 0.8
 .param vdb = -0.7
 
-* supplies, reference and common mode through real impedance
-vdd vdd 0 {vdd}
-vddd vddd 0 {vdd}
-vref vref_src 0 {vref}
-rref vref_src vref 100
-vcm vcm_src 0 {vcm}
-rcm vcm_src vcm 100
-
-* clock and power-down, 50 ohm and 1 ns edges
-vclk clk_src 0 pulse(0 {vdd} {period/2} 1n 1n {period/2 - 1n} {period})
-rclk clk_src clk 50
-vpd pd_src 0 pwl(0 {vdd} {release} {vdd} {release + 1n} 0)
-rpd pd_src pd 50
-
 * steps of most of full scale during power-down and between conversions
 vinp inp_src 0 pwl(0 {vcm + vdx/2} {release/2} {vcm + vdx/2} {release/2 + 1n} {vcm + vda/2}
 + {start + 1*conv + 10n} {vcm + vda/2} {start + 1*conv + 11n} {vcm + vdb/2}
@@ -40,22 +28,6 @@ vinn inn_src 0 pwl(0 {vcm - vdx/2} {release/2} {vcm - vdx/2} {release/2 + 1n} {v
 + {start + 2*conv + 10n} {vcm - vdb/2} {start + 2*conv + 11n} {vcm - vda/2}
 + {start + 3*conv + 10n} {vcm - vda/2} {start + 3*conv + 11n} {vcm - vdb/2}
 + {start + 4*conv + 10n} {vcm - vdb/2} {start + 4*conv + 11n} {vcm - vda/2})
-rinp inp_src vinp 50
-rinn inn_src vinn 50
-
-* macro, with pin loads of one kit gate each
-xadc vinp vinn vref vcm clk pd d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 eoc vdd vddd 0 daptwostep
-xl0 d0_l d0 vddd 0 sg13g2_inv_1
-xl1 d1_l d1 vddd 0 sg13g2_inv_1
-xl2 d2_l d2 vddd 0 sg13g2_inv_1
-xl3 d3_l d3 vddd 0 sg13g2_inv_1
-xl4 d4_l d4 vddd 0 sg13g2_inv_1
-xl5 d5_l d5 vddd 0 sg13g2_inv_1
-xl6 d6_l d6 vddd 0 sg13g2_inv_1
-xl7 d7_l d7 vddd 0 sg13g2_inv_1
-xl8 d8_l d8 vddd 0 sg13g2_inv_1
-xl9 d9_l d9 vddd 0 sg13g2_inv_1
-xle eoc_l eoc vddd 0 sg13g2_inv_1
 
 .csparam start = {start}
 .csparam conv = {conv}
@@ -65,23 +37,27 @@ xle eoc_l eoc vddd 0 sg13g2_inv_1
 .csparam vda = {vda}
 .csparam vdb = {vdb}
 
-.tran 1n {start + 5*conv + period} 0 2n
+.tran 1n {start + 5*conv + period} 0 10n
 
 .control
-save v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) v(d8) v(d9) v(eoc) i(vref) i(vcm) i(vdd)
+save v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) v(d8) v(d9) v(eoc) i(vref) i(vcm) i(vdd) i(vddd)
 run
 
 * power-down current after the circuit has settled
 let ta = release - 3u
 let tb = release - 0.5u
 let i_pd = 0
+let i_pd_vddd = 0
 let i_analog = -i(vdd) - i(vref) - i(vcm)
+let i_logic = -i(vddd)
 meas tran i_pd avg i_analog from=$&ta to=$&tb
-if i_pd = 0
-  echo "wake: the power-down current measure failed"
+meas tran i_pd_vddd avg i_logic from=$&ta to=$&tb
+if (i_pd = 0) | (i_pd_vddd = 0)
+  echo "wake: a power-down current measure failed"
   quit 1
 end
 echo "value pd_current $&i_pd" > wake_raw.txt
+echo "value pd_current_vddd $&i_pd_vddd" >> wake_raw.txt
 
 let inputs = vector(5)
 let inputs[0] = vda

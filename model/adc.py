@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Behavioural model of the converter: the two-step sequence with mismatch, parasitics, noise and offset."""
+"""Behavioural model of the converter: the two-step sequence with its attenuation group, mismatch, parasitics, sampling error, noise and offset."""
 
 import argparse
 import dataclasses
@@ -13,11 +13,12 @@ import numpy
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from sequence import ModelError, groups, sampling_levels  # noqa: E402
+from sequence import GROUP, PARENT, ModelError, groups, sampling_levels  # noqa: E402
 
 BITS = 10
 BOLTZMANN = 1.380649e-23
 LEVELS = ("G", "C", "R")
+INPUT = len(LEVELS)
 
 # kit figure for cap_cmim: sigma of one unit is 1 % over the square root of its area in um2
 MISMATCH_PERCENT_UM = 1.0
@@ -27,9 +28,39 @@ POINTS = 2048
 CYCLES = 1021
 SAMPLE_RATE = 200e3
 
+# Newton steps on a floating top; the load is piecewise linear, so a few suffice
+SETTLE_STEPS = 30
+SETTLE_TOLERANCE = 1e-12
+
 
 def default_offsets():
     return {0.5: 0.0, 0.75: 0.0, 1.0: 0.0}
+
+
+def is_number(value):
+    return not isinstance(value, bool) and isinstance(value, (int, float)) and math.isfinite(value)
+
+
+def voltage_table(name, table, allow_negative=True):
+    """A number or a map of voltages to numbers, as a dict of floats sorted by voltage."""
+    if is_number(table):
+        table = {0.5: table}
+    if not isinstance(table, dict) or not table:
+        raise ModelError(f"{name} must be a number or map voltages in V to numbers")
+    result = {}
+    for voltage, value in table.items():
+        try:
+            voltage = float(voltage)
+        except ValueError:
+            raise ModelError(f"{name} key is not a voltage: {voltage!r}") from None
+        if not math.isfinite(voltage):
+            raise ModelError(f"{name} key is not a voltage: {voltage!r}")
+        if not is_number(value):
+            raise ModelError(f"{name} at {voltage} V must be a number, got {value!r}")
+        if not allow_negative and value < 0:
+            raise ModelError(f"{name} at {voltage} V must not be negative, got {value}")
+        result[voltage] = float(value)
+    return dict(sorted(result.items()))
 
 
 @dataclass
@@ -37,14 +68,20 @@ class Parameters:
     unit_ff: float = 9.02
     unit_side_um: float = 2.4
     mismatch_scale: float = 1.0
-    # top wiring 23 fF, bootswitch off 5.75 fF, comparator input in reset 22.4 fF (2.2 % of the array)
-    top_parasitic_p_ff: float = 51.1
-    top_parasitic_n_ff: float = 51.1
+    group_units: int = GROUP
+    # top wiring 23 fF, bootswitch off 5.75 fF, comparator input in reset 22.4 fF (2.2 % of the array);
+    # a map of top voltage to fF where the load depends on it
+    top_parasitic_p_ff: object = 51.1
+    top_parasitic_n_ff: object = 51.1
     bottom_parasitic_fraction: float = 0.01
     bottom_parasitic_ff: dict = field(default_factory=dict)
     temperature_c: float = 27.0
     comparator_noise_mv: float = 0.35
     comparator_offset_mv: dict = field(default_factory=default_offsets)
+    # held error of one side, e = k1 u + k2 u^2 + k3 u^3 with u = vin - vcm, all in volts
+    sample_k1: float = 0.0
+    sample_k2: float = 0.0
+    sample_k3: float = 0.0
     pedestal_p_mv: float = 0.0
     pedestal_n_mv: float = 0.0
     vref: float = 1.0
@@ -54,45 +91,37 @@ class Parameters:
         self.check()
 
     def check(self):
-        p_units, n_units = groups(BITS)
-        for name in ("unit_ff", "unit_side_um", "top_parasitic_p_ff", "top_parasitic_n_ff",
-                     "bottom_parasitic_fraction", "mismatch_scale", "comparator_noise_mv",
+        for name in ("unit_ff", "unit_side_um", "bottom_parasitic_fraction", "mismatch_scale",
+                     "comparator_noise_mv", "sample_k1", "sample_k2", "sample_k3",
                      "pedestal_p_mv", "pedestal_n_mv", "temperature_c", "vref", "vcm"):
-            value = getattr(self, name)
-            if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
-                raise ModelError(f"{name} must be a number, got {value!r}")
+            if not is_number(getattr(self, name)):
+                raise ModelError(f"{name} must be a number, got {getattr(self, name)!r}")
         for name in ("unit_ff", "unit_side_um", "vref", "vcm"):
             if getattr(self, name) <= 0:
                 raise ModelError(f"{name} must be positive, got {getattr(self, name)}")
-        for name in ("top_parasitic_p_ff", "top_parasitic_n_ff", "bottom_parasitic_fraction",
-                     "mismatch_scale", "comparator_noise_mv"):
+        for name in ("bottom_parasitic_fraction", "mismatch_scale", "comparator_noise_mv"):
             if getattr(self, name) < 0:
                 raise ModelError(f"{name} must not be negative, got {getattr(self, name)}")
         if self.temperature_c < -273.15:
             raise ModelError(f"temperature_c is below absolute zero: {self.temperature_c}")
+
+        if isinstance(self.group_units, bool) or not isinstance(self.group_units, int):
+            raise ModelError(f"group_units must be a whole number, got {self.group_units!r}")
+        p_units, n_units = groups(BITS, self.group_units)
+
+        self.top_parasitic_p_ff = voltage_table("top_parasitic_p_ff", self.top_parasitic_p_ff, False)
+        self.top_parasitic_n_ff = voltage_table("top_parasitic_n_ff", self.top_parasitic_n_ff, False)
+        self.comparator_offset_mv = voltage_table("comparator_offset_mv", self.comparator_offset_mv)
 
         if not isinstance(self.bottom_parasitic_ff, dict):
             raise ModelError("bottom_parasitic_ff must map groups to capacitances")
         for group, value in self.bottom_parasitic_ff.items():
             if group not in p_units and group not in n_units:
                 raise ModelError(f"bottom_parasitic_ff names no group: {group!r}")
-            if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            if not is_number(value):
                 raise ModelError(f"bottom_parasitic_ff[{group}] must be a number, got {value!r}")
             if value < 0:
                 raise ModelError(f"bottom_parasitic_ff[{group}] must not be negative, got {value}")
-
-        if not isinstance(self.comparator_offset_mv, dict) or not self.comparator_offset_mv:
-            raise ModelError("comparator_offset_mv must map common modes in V to offsets in mV")
-        table = {}
-        for common_mode, value in self.comparator_offset_mv.items():
-            try:
-                common_mode = float(common_mode)
-            except ValueError:
-                raise ModelError(f"comparator_offset_mv key is not a voltage: {common_mode!r}") from None
-            if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
-                raise ModelError(f"comparator_offset_mv at {common_mode} V must be a number, got {value!r}")
-            table[common_mode] = float(value)
-        self.comparator_offset_mv = dict(sorted(table.items()))
 
     @classmethod
     def from_file(cls, path):
@@ -111,56 +140,167 @@ class Parameters:
             raise ModelError(f"{path}: unknown parameter {', '.join(unknown)}")
         return cls(**data)
 
+    def record(self):
+        """The parameters as JSON-ready values, voltage keys as strings."""
+        values = dataclasses.asdict(self)
+        for name in ("top_parasitic_p_ff", "top_parasitic_n_ff", "comparator_offset_mv"):
+            values[name] = {f"{k:g}": v for k, v in values[name].items()}
+        return values
+
     def ideal(self):
-        """The same design with no mismatch, parasitics, offset, pedestal or noise."""
+        """The same design, attenuation group included, with no mismatch, parasitics, offset, sampling error or noise."""
         return dataclasses.replace(self, mismatch_scale=0.0, top_parasitic_p_ff=0.0, top_parasitic_n_ff=0.0,
                                    bottom_parasitic_fraction=0.0, bottom_parasitic_ff={},
                                    comparator_noise_mv=0.0, comparator_offset_mv=default_offsets(),
+                                   sample_k1=0.0, sample_k2=0.0, sample_k3=0.0,
                                    pedestal_p_mv=0.0, pedestal_n_mv=0.0)
 
+
+# ---------------------------------------------------------------------------
+# effects, one function each
+
+def draw_capacitors(parameters, seed):
+    """Each group's capacitance in fF: the sum of its units, each drawn with the kit's mismatch."""
+    p_units, n_units = groups(BITS, parameters.group_units)
+    draw = numpy.random.default_rng([seed, 0])
+    sigma = parameters.mismatch_scale * MISMATCH_PERCENT_UM / 100 / parameters.unit_side_um
+    return {group: parameters.unit_ff * float(numpy.sum(1.0 + sigma * draw.standard_normal(count)))
+            for group, count in {**p_units, **n_units}.items()}
+
+
+class TopLoad:
+    """A top plate's own parasitic: capacitance piecewise linear in its voltage, flat beyond the table.
+
+    The charge is the integral of the capacitance, so a top that moves from v1 to v2
+    sees the mean capacitance over that span, not the value at one bias point.
+    """
+
+    def __init__(self, table):
+        self.volts = numpy.array(list(table), dtype=float)
+        self.farads = numpy.array(list(table.values()), dtype=float)
+        steps = numpy.diff(self.volts) * (self.farads[1:] + self.farads[:-1]) / 2
+        self.charge_at = numpy.concatenate([[0.0], numpy.cumsum(steps)])
+
+    def capacitance(self, v):
+        return numpy.interp(v, self.volts, self.farads)
+
+    def charge(self, v):
+        v = numpy.asarray(v, dtype=float)
+        index = numpy.clip(numpy.searchsorted(self.volts, v, side="right") - 1, 0, self.volts.size - 1)
+        start = self.volts[index]
+        c0 = self.farads[index]
+        slope = numpy.zeros_like(v)
+        inside = (index < self.volts.size - 1) & (v >= self.volts[0])
+        if self.volts.size > 1:
+            following = numpy.minimum(index + 1, self.volts.size - 1)
+            span = numpy.where(inside, self.volts[following] - start, 1.0)
+            slope = numpy.where(inside, (self.farads[following] - c0) / span, 0.0)
+        below = v < self.volts[0]
+        c0 = numpy.where(below, self.farads[0], c0)
+        return self.charge_at[index] + c0 * (v - start) + slope * (v - start) ** 2 / 2
+
+
+def settle_top(dac, load, target, guess):
+    """Voltage of a floating top whose charge balance is dac * v + load.charge(v) = target."""
+    v = numpy.array(guess, dtype=float)
+    for _ in range(SETTLE_STEPS):
+        step = (dac * v + load.charge(v) - target) / (dac + load.capacitance(v))
+        v = v - step
+        if numpy.max(numpy.abs(step), initial=0.0) < SETTLE_TOLERANCE:
+            return v
+    raise ModelError("a floating top plate did not settle")
+
+
+def sampling_error(parameters, vin):
+    """Held error of one side in V, from the bootswitch's measured coefficients."""
+    u = vin - parameters.vcm
+    return parameters.sample_k1 * u + parameters.sample_k2 * u ** 2 + parameters.sample_k3 * u ** 3
+
+
+def sampling_noise(capacitance_ff, temperature_c):
+    """kT/C of one side in V rms."""
+    return math.sqrt(BOLTZMANN * (temperature_c + 273.15) / (capacitance_ff * 1e-15))
+
+
+def comparator_offset(parameters, common_mode):
+    """Comparator offset in V at each common mode, held flat beyond the ends of the table."""
+    table = parameters.comparator_offset_mv
+    return 1e-3 * numpy.interp(common_mode, list(table), list(table.values()))
+
+
+def follow_parents(moves, members):
+    """A parent's move taken by its attenuation group too."""
+    moves = dict(moves)
+    for child, parent in PARENT.items():
+        if child in members and parent in moves:
+            moves[child] = moves[parent]
+    return moves
+
+
+# ---------------------------------------------------------------------------
+# one side's array
 
 class Plate:
     """One top plate and its bottom-plate groups, for a batch of conversions at once.
 
-    Charge on a floating top is conserved, so a bottom step moves the top by
-    sum(C_g dV_g) / (sum(C_g) + Cp). Charges drawn from vref and vcm are kept
+    Charge on a floating top is conserved. Charges drawn from vref and vcm are kept
     per conversion, as in sequence.Array.
     """
 
-    def __init__(self, capacitance, bottom, top_parasitic, volts, levels, vtop):
+    def __init__(self, capacitance, bottom, load, volts, levels, shape):
         self.capacitance = capacitance
         self.bottom = bottom
-        self.total = sum(capacitance.values()) + top_parasitic
+        self.dac = sum(capacitance.values())
+        self.load = load
         self.volts = volts
-        self.level = {g: numpy.full(vtop.shape, LEVELS.index(levels[g])) for g in capacitance}
-        self.vtop = numpy.array(vtop, dtype=float)
-        self.charge = {"vref": numpy.zeros(vtop.shape), "vcm": numpy.zeros(vtop.shape)}
+        self.level = {g: numpy.full(shape, LEVELS.index(levels[g])) for g in capacitance}
+        self.vbottom = {g: numpy.full(shape, volts[LEVELS.index(levels[g])]) for g in capacitance}
+        self.vtop = numpy.zeros(shape)
+        self.charge = {"vref": numpy.zeros(shape), "vcm": numpy.zeros(shape)}
 
-    def move(self, steps, vtop=None):
-        """Step some bottom plates by whole levels (+1 up, -1 down, 0 stay); the top floats unless driven."""
+    def top_charge(self):
+        return sum(c * (self.vtop - self.vbottom[g]) for g, c in self.capacitance.items()) \
+            + self.load.charge(self.vtop)
+
+    def set(self, levels, vtop=None, vin=None):
+        """Set some bottom plates to new levels (INPUT puts them on vin); the top floats unless driven."""
         old_top = self.vtop
-        old = {g: self.volts[self.level[g]] for g in self.capacitance}
-        for group, step in steps.items():
-            self.level[group] = self.level[group] + step
-        new = {g: self.volts[self.level[g]] for g in self.capacitance}
+        old_bottom = dict(self.vbottom)
+        held = self.top_charge()
+        for group, level in levels.items():
+            level = numpy.broadcast_to(level, old_top.shape)
+            self.level[group] = level
+            driven = self.volts[numpy.minimum(level, INPUT - 1)]
+            self.vbottom[group] = numpy.where(level == INPUT, vin if vin is not None else numpy.nan, driven)
 
         if vtop is None:
-            shift = sum(self.capacitance[g] * (new[g] - old[g]) for g in self.capacitance)
-            self.vtop = old_top + shift / self.total
+            target = held + sum(c * self.vbottom[g] for g, c in self.capacitance.items())
+            self.vtop = settle_top(self.dac, self.load, target, old_top)
         else:
             self.vtop = numpy.broadcast_to(numpy.asarray(vtop, dtype=float), old_top.shape).copy()
 
         for group, c in self.capacitance.items():
-            charge = c * ((new[group] - self.vtop) - (old[group] - old_top)) \
-                + self.bottom[group] * (new[group] - old[group])
+            new = self.vbottom[group]
+            charge = c * ((new - self.vtop) - (old_bottom[group] - old_top)) \
+                + self.bottom[group] * (new - old_bottom[group])
             self.charge["vcm"] += numpy.where(self.level[group] == 1, charge, 0.0)
             self.charge["vref"] += numpy.where(self.level[group] == 2, charge, 0.0)
 
-    def drive(self, vtop):
-        self.move({}, vtop=vtop)
+    def move(self, steps):
+        """Step bottom plates by whole levels (+1 up, -1 down, 0 stay), each group with its parent."""
+        steps = follow_parents(steps, self.capacitance)
+        self.set({g: self.level[g] + step for g, step in steps.items()})
 
-    def restore(self, levels):
-        self.move({g: LEVELS.index(levels[g]) - self.level[g] for g in self.capacitance})
+    def track(self, sample, vin):
+        """The top on its sample and every attenuation group on the side's input."""
+        self.set({g: INPUT for g in PARENT if g in self.capacitance}, vtop=sample, vin=vin)
+
+    def attenuate(self):
+        """The tops are open: every attenuation group goes to ground, which scales the sample."""
+        self.set({g: 0 for g in PARENT if g in self.capacitance})
+
+    def reset(self, levels):
+        self.set({g: LEVELS.index(levels[g]) for g in self.capacitance})
 
 
 @dataclass
@@ -176,23 +316,14 @@ class Converter:
         self.parameters = parameters if parameters is not None else Parameters()
         self.noise = noise
         params = self.parameters
-        p_units, n_units = groups(BITS)
-
-        # unit mismatch
-        draw = numpy.random.default_rng([seed, 0])
-        sigma = params.mismatch_scale * MISMATCH_PERCENT_UM / 100 / params.unit_side_um
-        self.capacitance = {}
-        for group, count in {**p_units, **n_units}.items():
-            self.capacitance[group] = params.unit_ff * float(numpy.sum(1.0 + sigma * draw.standard_normal(count)))
+        p_units, n_units = groups(BITS, params.group_units)
+        self.capacitance = draw_capacitors(params, seed)
         self.p_groups = list(p_units)
         self.n_groups = list(n_units)
-
-        # bottom-plate parasitics
-        self.bottom = {}
-        for group, count in {**p_units, **n_units}.items():
-            self.bottom[group] = params.bottom_parasitic_ff.get(
-                group, params.bottom_parasitic_fraction * count * params.unit_ff)
-
+        self.bottom = {group: params.bottom_parasitic_ff.get(group, params.bottom_parasitic_fraction
+                                                              * count * params.unit_ff)
+                       for group, count in {**p_units, **n_units}.items()}
+        self.load = {"p": TopLoad(params.top_parasitic_p_ff), "n": TopLoad(params.top_parasitic_n_ff)}
         self.random = numpy.random.default_rng([seed, 1])
         self.volts = numpy.array([0.0, params.vcm, params.vref])
 
@@ -201,20 +332,20 @@ class Converter:
         return 2 * self.parameters.vref / 2 ** BITS
 
     def side_capacitance(self, side):
-        params = self.parameters
-        if side == "p":
-            return sum(self.capacitance[g] for g in self.p_groups) + params.top_parasitic_p_ff
-        return sum(self.capacitance[g] for g in self.n_groups) + params.top_parasitic_n_ff
+        """A side's capacitance in fF at the common mode, for its kT/C."""
+        names = self.p_groups if side == "p" else self.n_groups
+        return sum(self.capacitance[g] for g in names) + float(self.load[side].capacitance(self.parameters.vcm))
 
     def sampling_noise(self, side):
-        """kT/C of one side in V rms."""
-        kelvin = self.parameters.temperature_c + 273.15
-        return math.sqrt(BOLTZMANN * kelvin / (self.side_capacitance(side) * 1e-15))
+        return sampling_noise(self.side_capacitance(side), self.parameters.temperature_c)
 
     def offset(self, common_mode):
-        """Comparator offset in V at each common mode, held flat beyond the ends of the table."""
-        table = self.parameters.comparator_offset_mv
-        return 1e-3 * numpy.interp(common_mode, list(table), list(table.values()))
+        return comparator_offset(self.parameters, common_mode)
+
+    def plate(self, side, levels, shape):
+        names = self.p_groups if side == "p" else self.n_groups
+        return Plate({g: self.capacitance[g] for g in names}, self.bottom, self.load[side],
+                     self.volts, levels, shape)
 
     def run(self, vinp, vinn, noise=None):
         noise = self.noise if noise is None else noise
@@ -222,7 +353,7 @@ class Converter:
         vinp, vinn = numpy.broadcast_arrays(numpy.atleast_1d(numpy.asarray(vinp, dtype=float)),
                                             numpy.atleast_1d(numpy.asarray(vinn, dtype=float)))
         shape = vinp.shape
-        p_levels, n_levels = sampling_levels(BITS)
+        p_levels, n_levels = sampling_levels(BITS, params.group_units)
 
         def gaussian(rms):
             if not noise or rms == 0:
@@ -230,12 +361,20 @@ class Converter:
             return rms * self.random.standard_normal(shape)
 
         # sample
-        sample_p = vinp + 1e-3 * params.pedestal_p_mv + gaussian(self.sampling_noise("p"))
-        sample_n = vinn + 1e-3 * params.pedestal_n_mv + gaussian(self.sampling_noise("n"))
-        p = Plate({g: self.capacitance[g] for g in self.p_groups}, self.bottom,
-                  params.top_parasitic_p_ff, self.volts, p_levels, sample_p)
-        n = Plate({g: self.capacitance[g] for g in self.n_groups}, self.bottom,
-                  params.top_parasitic_n_ff, self.volts, n_levels, sample_n)
+        sample_p = vinp + sampling_error(params, vinp) + 1e-3 * params.pedestal_p_mv \
+            + gaussian(self.sampling_noise("p"))
+        sample_n = vinn + sampling_error(params, vinn) + 1e-3 * params.pedestal_n_mv \
+            + gaussian(self.sampling_noise("n"))
+        p = self.plate("p", p_levels, shape)
+        n = self.plate("n", n_levels, shape)
+        p.track(sample_p, vinp)
+        n.track(sample_n, vinn)
+        p.charge = {key: numpy.zeros(shape) for key in p.charge}
+        n.charge = {key: numpy.zeros(shape) for key in n.charge}
+
+        # tops open, groups to ground
+        p.attenuate()
+        n.attenuate()
 
         decisions = []
 
@@ -248,12 +387,12 @@ class Converter:
         up = 1
         down = -1
 
-        # D1, no move
+        # D1
         d = decide()
 
         # the lower side lifts every plate by Vcm
-        p.move({g: numpy.where(d, 0, up) for g in self.p_groups})
-        n.move({g: numpy.where(d, up, 0) for g in self.n_groups})
+        p.move({g: numpy.where(d, 0, up) for g in self.p_groups if g not in PARENT})
+        n.move({g: numpy.where(d, up, 0) for g in self.n_groups if g not in PARENT})
         d = decide()
 
         # one N half toward P
@@ -270,11 +409,12 @@ class Converter:
             codes = 2 * codes + d.astype(int)
 
         # reset and track, each from the end state of the conversion before (the batch wraps round)
-        for plate, levels, sample in ((p, p_levels, sample_p), (n, n_levels, sample_n)):
+        for plate, levels, sample, vin in ((p, p_levels, sample_p, vinp), (n, n_levels, sample_n, vinn)):
             plate.level = {g: numpy.roll(level, 1) for g, level in plate.level.items()}
+            plate.vbottom = {g: numpy.roll(volts, 1) for g, volts in plate.vbottom.items()}
             plate.vtop = numpy.roll(plate.vtop, 1)
-            plate.restore(levels)
-            plate.drive(sample)
+            plate.reset(levels)
+            plate.track(sample, vin)
         charge = {key: p.charge[key] + n.charge[key] for key in ("vref", "vcm")}
         energy = (charge["vref"] * params.vref + charge["vcm"] * params.vcm) / (params.unit_ff * params.vref ** 2)
         return Result(codes, energy)
@@ -369,21 +509,65 @@ def linearity(levels):
     return dnl, inl, slope
 
 
-def figures(parameters, seed=1, noise=True):
+def range_margin(levels, slope, vref):
+    """How far, in ideal LSB, the end codes' nominal bins reach beyond plus and minus Vref.
+
+    Code 0 spans T[1] - slope to T[1] and the top code T[last] to T[last] + slope.
+    A negative margin means an end of the input range is clipped. The ideal
+    converter without attenuation gives exactly 0.
+    """
+    levels = numpy.asarray(levels, dtype=float)
+    if levels.size < 2 or not (numpy.isfinite(levels[0]) and numpy.isfinite(levels[-1])):
+        raise ModelError("an end transition is missing, so the range cannot be judged")
+    if not slope > 0:
+        raise ModelError(f"the slope must be positive, got {slope}")
+    lsb = 2 * vref / 2 ** BITS
+    bottom = (-vref - (levels[0] - slope)) / lsb
+    top = (levels[-1] + slope - vref) / lsb
+    return float(min(bottom, top))
+
+
+def spread(values, percentile):
+    """The stated percentile and the worst (largest) of per-seed figures, where larger is worse."""
+    values = numpy.asarray(values, dtype=float)
+    if values.ndim != 1 or values.size == 0:
+        raise ModelError("no figures to take a spread over")
+    if not numpy.all(numpy.isfinite(values)):
+        raise ModelError("a per-seed figure is not finite")
+    if not 0 < percentile < 100:
+        raise ModelError(f"the percentile must lie between 0 and 100, got {percentile}")
+    return float(numpy.percentile(values, percentile)), float(values.max())
+
+
+def linearity_figures(model):
+    """Largest |DNL| and |INL| in LSB, the gain and the range margin of one converter."""
+    levels = transitions(model)
+    if not numpy.all(numpy.isfinite(levels)):
+        missing = int(numpy.sum(~numpy.isfinite(levels)))
+        raise ModelError(f"{missing} code transitions were never found")
+    dnl, inl, slope = linearity(levels)
+    return {
+        "dnl_lsb": float(numpy.max(numpy.abs(dnl))),
+        "inl_lsb": float(numpy.max(numpy.abs(inl))),
+        "gain": float(model.lsb / slope),
+        "range_margin_lsb": range_margin(levels, slope, model.parameters.vref),
+        "worst_dnl_code": int(numpy.argmax(numpy.abs(dnl))) + 1,
+    }
+
+
+def sine_figures(parameters, seed=1, noise=True):
     model = Converter(parameters, seed=seed, noise=noise)
     vd = sine_input(parameters.vref)
     vinp, vinn = differential(vd, parameters.vcm)
     result = model.run(vinp, vinn)
     sndr_db = sndr(result.codes)
-    dnl, inl, slope = linearity(transitions(model))
-    return {
-        "sndr_db": sndr_db,
-        "enob": enob(sndr_db),
-        "dnl_lsb": float(numpy.nanmax(numpy.abs(dnl))),
-        "inl_lsb": float(numpy.nanmax(numpy.abs(inl))),
-        "gain": model.lsb / slope,
-        "energy_cvref2": float(result.energy.mean()),
-    }
+    return {"sndr_db": sndr_db, "enob": enob(sndr_db), "energy_cvref2": float(result.energy.mean())}
+
+
+def figures(parameters, seed=1, noise=True):
+    values = sine_figures(parameters, seed, noise)
+    values.update(linearity_figures(Converter(parameters, seed=seed, noise=False)))
+    return values
 
 
 def main(argv=None):
@@ -414,6 +598,7 @@ def main(argv=None):
     print(f"dnl_lsb = {values['dnl_lsb']:.3f}")
     print(f"inl_lsb = {values['inl_lsb']:.3f}")
     print(f"gain = {values['gain']:.4f}")
+    print(f"range_margin_lsb = {values['range_margin_lsb']:.2f}")
     print(f"energy_cvref2 = {values['energy_cvref2']:.2f}")
     return 0
 

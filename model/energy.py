@@ -8,8 +8,8 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from sequence import (Array, Conventional, DRIVERS, ModelError, Supplies, TwoStep,  # noqa: E402
-                      code_input, energy, sampling_levels)
+from sequence import (GROUP, Array, Conventional, DRIVERS, ModelError, Supplies, TwoStep,  # noqa: E402
+                      code_input, energy)
 
 
 def conventional_average(bits):
@@ -24,12 +24,16 @@ def conventional_average(bits):
     return 2.0 * total / 2 ** bits
 
 
-def two_step_average(bits, top_parasitic=0.0, bottom_parasitic=0.0):
-    """Steady-state average over every code, each converted twice in a row.
+def two_step_average(bits, top_parasitic=0.0, bottom_parasitic=0.0, group=0):
+    """Steady-state average over inputs at every code centre, each converted twice in a row.
 
-    Returns per-phase energies, per-source energies and the code errors.
+    Returns per-phase energies, per-source energies and the code errors. With an
+    attenuation group the codes follow the gain (256 + Cp - g)/(256 + Cp), so the
+    errors are taken against that gain.
     """
-    model = TwoStep(bits, top_parasitic=top_parasitic, bottom_parasitic=bottom_parasitic)
+    model = TwoStep(bits, top_parasitic=top_parasitic, bottom_parasitic=bottom_parasitic, group=group)
+    side = 2 ** (bits - 2)
+    scale = (side * (1.0 + top_parasitic) - group) / side
     phases, sources = {}, {"vref": 0.0, "vcm": 0.0}
     errors = []
     count = 2 ** bits
@@ -37,7 +41,8 @@ def two_step_average(bits, top_parasitic=0.0, bottom_parasitic=0.0):
         vinp, vinn = code_input(code, bits)
         model.convert(vinp, vinn)
         got = model.convert(vinp, vinn)
-        errors.append(got - code)
+        expected = (code + 0.5 - count / 2) * scale + count / 2 - 0.5
+        errors.append(got - expected)
         for entry in model.history:
             e = energy(entry["charge"], model.supplies)
             phases[entry["phase"]] = phases.get(entry["phase"], 0.0) + e / count
@@ -129,13 +134,59 @@ def cheapest_reset(inputs=(0.1, 0.5, 0.9)):
     return least, all_to_vcm
 
 
+def transitions(top_parasitic, group=GROUP, bits=10, top_parasitic_n=None, offset=0.0, steps=24):
+    """Differential inputs at which the code steps up, found by bisection.
+
+    offset is the comparator's input offset in volts. Returns the code at -Vref,
+    the code at +Vref and a list of (code, input) for every step between them.
+    """
+    model = TwoStep(bits, top_parasitic=top_parasitic, top_parasitic_n=top_parasitic_n, group=group,
+                    comparator=lambda vp, vn, cycle: vp - vn > offset)
+    vref, vcm = model.supplies.vref, model.supplies.vcm
+
+    def code(vd):
+        return model.convert(vcm + vd / 2, vcm - vd / 2)
+
+    low, high = code(-vref), code(vref)
+    found, start = [], -vref
+    for target in range(low + 1, high + 1):
+        left, right = start, vref
+        if code(left) >= target:
+            raise ModelError(f"the codes are not monotonic near code {target}")
+        for _ in range(steps):
+            middle = (left + right) / 2
+            if code(middle) >= target:
+                right = middle
+            else:
+                left = middle
+        found.append((target, right))
+        start = left
+    return low, high, found
+
+
+def range_error(top_parasitic, group=GROUP, bits=10, top_parasitic_n=None, offset=0.0):
+    """Codes at both ends of the input range and the largest transition error after
+    removing offset and gain, in LSB."""
+    low, high, steps = transitions(top_parasitic, group, bits, top_parasitic_n, offset)
+    if len(steps) < 3:
+        raise ModelError("too few code steps to fit a gain")
+    n = len(steps)
+    mean_code = sum(c for c, _ in steps) / n
+    mean_vd = sum(v for _, v in steps) / n
+    slope = sum((c - mean_code) * (v - mean_vd) for c, v in steps) / sum((c - mean_code) ** 2 for c, _ in steps)
+    worst = max(abs(v - (mean_vd + slope * (c - mean_code))) for c, v in steps) / slope
+    gain = 2.0 / 2 ** bits / slope
+    return {"code_low": low, "code_high": high, "error_lsb": worst, "gain": gain}
+
+
 def write_vectors(path, bits=10):
     if bits != 10:
-        raise ModelError("the control has 17 drivers, so vectors exist for 10 bits only")
-    model = TwoStep(bits)
+        raise ModelError("the control has 19 drivers, so vectors exist for 10 bits only")
     lines = ["# written by model/energy.py --vectors; do not edit",
-             "# CODE CYCLE LEVELS, drivers " + " ".join(DRIVERS)]
+             "# CODE CYCLE LEVELS, drivers " + " ".join(DRIVERS) + " (Z: every level off)"]
     for code in range(2 ** bits):
+        wanted = [bool(code >> (bits - 1 - i) & 1) for i in range(bits)]
+        model = TwoStep(bits, group=GROUP, comparator=lambda vp, vn, cycle: wanted[cycle - 3])
         vinp, vinn = code_input(code, bits)
         model.convert(vinp, vinn)
         got = model.convert(vinp, vinn)
@@ -155,6 +206,8 @@ def main(argv=None):
                         help="top-plate capacitance as a fraction of the array")
     parser.add_argument("--bottom-parasitic", type=float, default=0.0,
                         help="bottom-plate capacitance as a fraction of each capacitor")
+    parser.add_argument("--group", type=int, default=GROUP,
+                        help="attenuation group of each side in units")
     parser.add_argument("--vectors", help="write the control's golden vectors here")
     args = parser.parse_args(argv)
 
@@ -169,7 +222,8 @@ def main(argv=None):
             return 0
 
         conventional = conventional_average(args.bits)
-        phases, sources, errors = two_step_average(args.bits, args.top_parasitic, args.bottom_parasitic)
+        phases, sources, errors = two_step_average(args.bits, args.top_parasitic, args.bottom_parasitic,
+                                                   args.group)
         units = unit_count(args.bits)
         switching = sum(v for k, v in phases.items() if k not in ("reset", "track"))
         total = sum(phases.values())
@@ -186,7 +240,14 @@ def main(argv=None):
         print(f"vcm_cvref2 = {sources['vcm']:.2f}")
         print(f"two_step_switching_cvref2 = {switching:.2f}")
         print(f"two_step_cvref2 = {total:.2f}")
-        print(f"two_step_code_error_max = {max(abs(e) for e in errors)}")
+        print(f"two_step_code_error_max = {max(abs(e) for e in errors):.2f}")
+        if args.bits == 10:
+            span = range_error(args.top_parasitic, args.group)
+            print(f"group_units = {args.group}")
+            print(f"code_at_minus_vref = {span['code_low']}")
+            print(f"code_at_plus_vref = {span['code_high']}")
+            print(f"gain = {span['gain']:.4f}")
+            print(f"range_error_lsb = {span['error_lsb']:.3f}")
         if args.bits == 10:
             worst, _ = literal_second_step(args.bits)
             print(f"literal_second_step_error_max_lsb = {worst}")

@@ -1,15 +1,16 @@
 // Conversion control of the two-step differential SAR.
 // A counter runs through twelve clock cycles per conversion. The array is set to its
-// sampling state in cycle 1 and tracks until the rising edge of cycle 3, then the
+// sampling state in cycle 1 and tracks through the high half of cycle 2, then the
 // comparator fires in the low half of cycles 3 to 12 and every decision moves one group
-// of bottom plates on the rising edge that takes it. The code leaves with eoc in cycle 1
-// of the next conversion, and pd parks every plate at ground.
+// of bottom plates on the rising edge that takes it. The attenuation groups follow
+// their inputs while tracking and their parents from cycle 3 on. The code leaves with
+// eoc in cycle 1 of the next conversion, and pd parks every plate at ground.
 
 module sar_ctrl (
   input  logic        clk,
   input  logic        pd,
   input  logic        cmp,
-  output logic [50:0] sel,
+  output logic [56:0] sel,
   output logic        smp,
   output logic        hold,
   output logic        cclk,
@@ -36,12 +37,15 @@ module sar_ctrl (
   logic [3:0] cycle;
   logic [3:0] next_cycle;
   logic [8:0] decided;
-  logic [50:0] sel_next;
+  logic [50:0] level;
+  logic [50:0] level_next;
   logic [16:0] raise;
   logic [16:0] lower;
   logic       reload;
-  logic       track_low;
+  logic       float_low;
   logic       track_high;
+  logic       track_late;
+  logic       group_off;
   logic       fire;
 
   // power-down synchroniser
@@ -71,25 +75,25 @@ module sar_ctrl (
   assign reload = cycle == 4'd0 || cycle >= 4'd12;
 
   for (genvar i = 0; i < 17; i++) begin : driver
-    logic [2:0] level;
-    logic [2:0] level_up;
-    logic [2:0] level_down;
+    logic [2:0] now;
+    logic [2:0] up;
+    logic [2:0] down;
 
-    assign level      = sel[3*i +: 3];
-    assign level_up   = {1'b0, level[2], level[1] | level[0]};
-    assign level_down = {level[2] | level[1], level[0], 1'b0};
+    assign now  = level[3*i +: 3];
+    assign up   = {1'b0, now[2], now[1] | now[0]};
+    assign down = {now[2] | now[1], now[0], 1'b0};
 
-    assign sel_next[3*i +: 3] = reload   ? SAMPLING[3*i +: 3]
-                              : raise[i] ? level_up
-                              : lower[i] ? level_down
-                              : level;
+    assign level_next[3*i +: 3] = reload   ? SAMPLING[3*i +: 3]
+                                : raise[i] ? up
+                                : lower[i] ? down
+                                : now;
   end
 
   // sequence registers
   always_ff @(posedge clk or posedge rst)
     if (rst) begin
       cycle      <= 4'd0;
-      sel        <= PARKED;
+      level      <= PARKED;
       decided    <= 9'd0;
       dout       <= 10'd0;
       eoc        <= 1'b0;
@@ -98,7 +102,7 @@ module sar_ctrl (
       fire       <= 1'b0;
     end else begin
       cycle      <= next_cycle;
-      sel        <= sel_next;
+      level      <= level_next;
       if (cycle >= 4'd3 && cycle <= 4'd11)
         decided <= {decided[7:0], cmp};
       if (cycle == 4'd12)
@@ -109,14 +113,27 @@ module sar_ctrl (
       fire       <= next_cycle >= 4'd3;
     end
 
-  // track from the falling edge of cycle 1
+  // falling-edge flags of cycles 1 and 2
   always_ff @(negedge clk or posedge rst)
-    if (rst) track_low <= 1'b0;
-    else     track_low <= cycle == 4'd1;
+    if (rst) begin
+      float_low  <= 1'b0;
+      track_late <= 1'b0;
+    end else begin
+      float_low  <= cycle == 4'd1;
+      track_late <= cycle == 4'd2;
+    end
 
-  // track_low covers the falling edge of cycle 2 and track_high the rising edge, so
-  // smp stays high without a glitch and falls exactly on the rising edge of cycle 3.
-  assign smp = track_low | track_high;
+  // Each pair of flags changes on opposite clock edges and never together, so
+  // neither gate below can glitch. smp is the high half of cycle 2, so the tops
+  // open half a cycle before the groups go to ground on the rising edge of cycle 3.
+  assign smp       = track_high & ~track_late;
+  assign group_off = float_low | track_high;
+
+  // The groups take their parents' levels, and every level is off from the falling
+  // edge of cycle 1, before their input switches close, to the rising edge of cycle 3.
+  assign sel = {{3{~group_off}} & level[3*NL +: 3],
+                {3{~group_off}} & level[3*PL +: 3],
+                level};
 
   // fire only changes just after a rising clk edge, while ~clk is already low, so this
   // gated clock cannot glitch. It must stay a single AND at the pin in synthesis.

@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Types out spice/daptwostep.spice, the macro with its control interface."""
 
-SEL = 51
+SEL = 57
 CONTROLS = [f"sel{i}" for i in range(SEL)] + ["smp", "hold", "cclk"]
 OUTPUTS = [f"dout{i}" for i in range(10)] + ["eoc"]
 

@@ -51,6 +51,33 @@ def test_tran_known_file():
     assert float(figures["energy_cvref2"]) == pytest.approx(6.25, abs=0.01)
     # (0.36 pJ + 0.09 pJ + 1.2 V * 1.0 pC) / 40 us
     assert float(figures["power_uw"]) == pytest.approx(0.04125, abs=1e-4)
+    # 2.0 pC on vddd over 40 us, kept out of power_uw
+    assert float(figures["vddd_current_ua"]) == pytest.approx(0.05, abs=1e-4)
+
+
+def test_vddd_charge_is_required():
+    values = {"charge_vref": 1e-12, "charge_vcm": 1e-12, "charge_vdd": 1e-12, "vdd": 1.2, "duration": 4e-5}
+    with pytest.raises(conversion.RawError):
+        conversion.vddd_current_ua(values)
+
+
+def _at(vd):
+    return {"vd": vd, "bits": [0.0] * 10, "eoc": 1.2, "vdd": 1.2}
+
+
+def test_placement_on_a_gain_of_096():
+    # code = 0.96 ideal + 20.5 puts code 768 at ideal 778.125, that is vd = 0.5208 V;
+    # an input 1 LSB of the converter above it is 1/0.96 LSB of input away
+    gain, offset = 0.96, 20.5
+    step = (778.125 + 0.5) / 512 - 1
+    assert conversion.placement_lsb([_at(step)], gain, offset) == pytest.approx(0.0, abs=1e-9)
+    above = step + 2 / 1024 / gain
+    assert conversion.placement_lsb([_at(above)], gain, offset) == pytest.approx(1 / gain, abs=1e-9)
+    # the ends are not aimed at a step, and the worst is taken in either order
+    far = step + 3 * 2 / 1024
+    assert conversion.placement_lsb([_at(1.0), _at(-1.0), _at(above), _at(far)], gain, offset) \
+        == pytest.approx(3.0, abs=1e-9)
+    assert conversion.placement_lsb([_at(far), _at(above)], gain, offset) == pytest.approx(3.0, abs=1e-9)
 
 
 def test_swapped_bit_order_changes_codes():
@@ -87,9 +114,11 @@ def test_energy_needs_unit_capacitor():
         conversion.reference_energy({"charge_vref": 1e-12, "charge_vcm": 1e-12}, 8)
 
 
-def _wake_file(path, codes, pd_current=3e-7):
+def _wake_file(path, codes, pd_current=3e-7, pd_vddd=5e-8):
     inputs = [0.8, -0.7, 0.8, -0.7, 0.8]
     lines = [f"value pd_current {pd_current}"]
+    if pd_vddd is not None:
+        lines.append(f"value pd_current_vddd {pd_vddd}")
     for index, (vd, code) in enumerate(zip(inputs, codes)):
         bits = " ".join("1.2" if (code >> (9 - b)) & 1 else "0.0" for b in range(10))
         lines.append(f"conversion {index + 1} {vd} {bits} 1.2 1.2")
@@ -109,6 +138,14 @@ def test_wake_counts_first_valid(tmp_path, codes, expected):
     figures = dict(line.split(" = ") for line in lines if " = " in line)
     assert figures["conversions_to_valid"] == str(expected)
     assert float(figures["pd_current_ua"]) == pytest.approx(0.3)
+    assert float(figures["pd_vddd_current_ua"]) == pytest.approx(0.05)
+
+
+def test_wake_needs_the_vddd_current(tmp_path):
+    path = tmp_path / "wake_raw.txt"
+    _wake_file(path, [921, 153, 921, 153, 921], pd_vddd=None)
+    with pytest.raises(conversion.RawError):
+        conversion.wake_figures(path)
 
 
 def test_wake_refuses_a_broken_reference(tmp_path):

@@ -97,12 +97,65 @@ def test_vectors(tmp_path):
     path = tmp_path / "vectors.txt"
     assert energy.write_vectors(path) == 1024 * 12
     rows = [line.split() for line in path.read_text().splitlines() if not line.startswith("#")]
-    assert rows[0] == ["0", "1", "CCCCCCCGGGGGGGGCG"]
+    assert rows[0] == ["0", "1", "CCCCCCCGGGGGGGGCGZZ"]
     # code 1023: N lifted, raised further, then every P MSB half lowered
     last = [r for r in rows if r[0] == "1023"]
-    assert last[3][2] == "CCCCCCCGGGGGGGGRC"
-    assert last[10][2] == "GGGGGGCGGGGGGGGRR"
-    assert last[11][2] == "GGGGGGGGGGGGGGGRR"
+    assert last[1][2] == "CCCCCCCGGGGGGGGCGZZ"
+    assert last[2][2] == "CCCCCCCGGGGGGGGCGGG"
+    assert last[3][2] == "CCCCCCCGGGGGGGGRCGC"
+    assert last[10][2] == "GGGGGGCGGGGGGGGRRGR"
+    assert last[11][2] == "GGGGGGGGGGGGGGGRRGR"
+
+
+def test_vectors_groups_follow_their_parents(tmp_path):
+    path = tmp_path / "vectors.txt"
+    energy.write_vectors(path)
+    pl4, nl, pa, na = (energy.DRIVERS.index(name) for name in ("pl4", "nl", "pa", "na"))
+    for line in path.read_text().splitlines():
+        if line.startswith("#"):
+            continue
+        code, cycle, levels = line.split()
+        if int(cycle) <= 2:
+            assert levels[pa] == levels[na] == "Z"
+        else:
+            assert (levels[pa], levels[na]) == (levels[pl4], levels[nl])
+
+
+@pytest.mark.parametrize("parasitic", [0.029, 0.05])
+def test_full_range_converts_without_clipping(parasitic):
+    # 2.9% is the schematic's top-plate parasitic at typical, 5% the budget of the drawn array
+    span = energy.range_error(parasitic)
+    assert 0 < span["code_low"] and span["code_high"] < 1023
+    assert span["error_lsb"] <= 0.5
+    assert span["gain"] == pytest.approx((256 * (1 + parasitic) - 18) / 256, abs=1e-4)
+
+
+@pytest.mark.parametrize("offset", [-0.006, 0.006])
+def test_full_range_with_comparator_offset(offset):
+    span = energy.range_error(0.05, offset=offset)
+    assert 0 < span["code_low"] and span["code_high"] < 1023
+
+
+def test_without_group_the_ends_clip():
+    span = energy.range_error(0.029, group=0)
+    assert span["code_low"] == 0 and span["code_high"] == 1023
+
+
+def test_group_energy_at_typical_parasitic():
+    # the group itself draws from the inputs and ground, and its move in cycle 3
+    # costs vcm only what tracking gave back
+    without = energy.two_step_average(10, top_parasitic=0.029)[0]
+    with_group = energy.two_step_average(10, top_parasitic=0.029, group=18)[0]
+    assert sum(with_group.values()) == pytest.approx(sum(without.values()), rel=0.01)
+    assert with_group["track"] + with_group["decide"] == pytest.approx(0.0, abs=1e-9)
+    assert with_group["decide"] > 1.0
+
+
+def test_group_must_fit():
+    with pytest.raises(ModelError):
+        TwoStep(10, group=64)
+    with pytest.raises(ModelError):
+        TwoStep(3, group=1)
 
 
 def test_no_n_reset_below_sixteen():

@@ -7,11 +7,12 @@ E {}
 T {typed out by xschem/gen/bootswitch.py, do not edit} -200 -700 0 0 0.3 0.3 {}
 C {ipin.sym} -200 -400 0 0 {name=p100 lab=vin}
 C {iopin.sym} -200 -370 0 0 {name=p101 lab=top}
-C {ipin.sym} -200 -340 0 0 {name=p102 lab=smp}
-C {ipin.sym} -200 -310 0 0 {name=p103 lab=hold}
-C {ipin.sym} -200 -280 0 0 {name=p104 lab=vcm}
-C {iopin.sym} -200 -250 0 0 {name=p105 lab=vdd}
-C {iopin.sym} -200 -220 0 0 {name=p106 lab=vss}
+C {iopin.sym} -200 -340 0 0 {name=p102 lab=grp}
+C {ipin.sym} -200 -310 0 0 {name=p103 lab=smp}
+C {ipin.sym} -200 -280 0 0 {name=p104 lab=hold}
+C {ipin.sym} -200 -250 0 0 {name=p105 lab=vcm}
+C {iopin.sym} -200 -220 0 0 {name=p106 lab=vdd}
+C {iopin.sym} -200 -190 0 0 {name=p107 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 100 0 0 {name=M1 l=0.13u w=3.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 70 0 0 {name=l1 lab=vin}
 C {lab_pin.sym} 180 100 0 0 {name=l2 lab=gate}
@@ -89,15 +90,21 @@ C {lab_pin.sym} 480 470 0 0 {name=l51 lab=vdd}
 C {lab_pin.sym} 440 500 0 0 {name=l52 lab=smp}
 C {lab_pin.sym} 480 530 0 0 {name=l53 lab=smpb}
 C {lab_pin.sym} 480 500 0 0 {name=l54 lab=vdd}
-C {sg13g2_pr/cap_cpara.sym} 720 500 0 0 {name=C2 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 720 470 0 0 {name=l55 lab=gate}
-C {lab_pin.sym} 720 530 0 0 {name=l56 lab=vss}
-T {wire} 760 440 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 980 500 0 0 {name=C3 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 980 470 0 0 {name=l57 lab=top}
-C {lab_pin.sym} 980 530 0 0 {name=l58 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 720 500 0 0 {name=M14 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 740 470 0 0 {name=l55 lab=vin}
+C {lab_pin.sym} 700 500 0 0 {name=l56 lab=gate}
+C {lab_pin.sym} 740 530 0 0 {name=l57 lab=grp}
+C {lab_pin.sym} 740 500 0 0 {name=l58 lab=vss}
+T {0.5u: group of 18 units (0.17 pF) settles before top at slow, little gate load} 760 440 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 980 500 0 0 {name=C2 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 980 470 0 0 {name=l59 lab=gate}
+C {lab_pin.sym} 980 530 0 0 {name=l60 lab=vss}
 T {wire} 1020 440 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1240 500 0 0 {name=C4 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 1240 470 0 0 {name=l59 lab=mid}
-C {lab_pin.sym} 1240 530 0 0 {name=l60 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1240 500 0 0 {name=C3 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 1240 470 0 0 {name=l61 lab=top}
+C {lab_pin.sym} 1240 530 0 0 {name=l62 lab=vss}
 T {wire} 1280 440 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1500 500 0 0 {name=C4 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 1500 470 0 0 {name=l63 lab=mid}
+C {lab_pin.sym} 1500 530 0 0 {name=l64 lab=vss}
+T {wire} 1540 440 0 0 0.2 0.2 {}

@@ -7,9 +7,15 @@ BOTTOM_SHARE = 0.01    # bottom-plate wiring per unit, estimate
 TOP_WIRING_FF = 23.0   # top-plate routing over a 16 x 32 block, estimate
 DUMMIES = 100          # ring around 16 x 32 units (18 x 34 sites)
 
+# Attenuation group of each side, split from a half that samples on ground: 13 units
+# for a top-plate parasitic of up to 5% of the side, 2 of margin, 3 for the
+# comparator's 3-sigma offset.
+GROUP = 18
+
 P_GROUPS = [(f"pm{k}", 2 ** (10 - k)) for k in range(4, 11)] \
-    + [(f"pl{k}", 2 ** (10 - k)) for k in range(4, 11)] + [("crest", 2)]
-N_GROUPS = [("nm", 128), ("nl", 128)]
+    + [("pl4", 64 - GROUP)] + [(f"pl{k}", 2 ** (10 - k)) for k in range(5, 11)] \
+    + [("crest", 2), ("pa", GROUP)]
+N_GROUPS = [("nm", 128), ("nl", 128 - GROUP), ("na", GROUP)]
 PORTS = ["topp", "topn"] + [g for g, _ in P_GROUPS] + [g for g, _ in N_GROUPS] + ["vss"]
 
 

@@ -7,20 +7,21 @@ module tb_sar_ctrl;
   localparam real HALF   = 208.333;
   localparam int  CODES  = 1024;
   localparam int  CYCLES = 12;
-  localparam logic [50:0] PARKED = {17{3'b100}};
+  localparam int  DRIVERS = 19;
+  localparam logic [56:0] PARKED = {19{3'b100}};
 
   logic        clk = 1'b0;
   logic        pd = 1'b0;
   logic        decision = 1'b0;
   wire         cmp;
-  wire  [50:0] sel;
+  wire  [56:0] sel;
   wire         smp;
   wire         hold;
   wire         cclk;
   wire  [9:0]  dout;
   wire         eoc;
 
-  logic [50:0] expected [CODES * CYCLES];
+  logic [56:0] expected [CODES * CYCLES];
   bit          present  [CODES * CYCLES];
 
   int  failures = 0;
@@ -54,6 +55,7 @@ module tb_sar_ctrl;
       "R": return 3'b001;
       "C": return 3'b010;
       "G": return 3'b100;
+      "Z": return 3'b000;
       default: return 3'bxxx;
     endcase
   endfunction
@@ -86,15 +88,15 @@ module tb_sar_ctrl;
       levels = "";
       count = $sscanf(line, "%d %d %s %s", code, cycle, levels, extra);
       if (count != 3 || code < 0 || code >= CODES || cycle < 1 || cycle > CYCLES
-          || levels.len() != 17)
+          || levels.len() != DRIVERS)
         $fatal(1, "%s:%0d: cannot read '%s'", path, line_number, line);
       if (present[code * CYCLES + cycle - 1])
         $fatal(1, "%s:%0d: code %0d cycle %0d given twice", path, line_number, code, cycle);
 
-      for (int i = 0; i < 17; i++) begin
+      for (int i = 0; i < DRIVERS; i++) begin
         level = select_of(levels[i]);
         if ($isunknown(level))
-          $fatal(1, "%s:%0d: level '%c' is not R, C or G", path, line_number, levels[i]);
+          $fatal(1, "%s:%0d: level '%c' is not R, C, G or Z", path, line_number, levels[i]);
         expected[code * CYCLES + cycle - 1][3*i +: 3] = level;
       end
       present[code * CYCLES + cycle - 1] = 1'b1;
@@ -106,12 +108,13 @@ module tb_sar_ctrl;
       $fatal(1, "%s holds %0d entries, expected %0d", path, entries, CODES * CYCLES);
   endtask
 
-  // drivers without exactly one select
-  function automatic int bad_drivers(input logic [50:0] selects);
+  // drivers with more than one select, or none where only a group may float
+  function automatic int bad_drivers(input logic [56:0] selects);
     int count = 0;
-    for (int i = 0; i < 17; i++)
+    for (int i = 0; i < DRIVERS; i++)
       case (selects[3*i +: 3])
         3'b001, 3'b010, 3'b100: ;
+        3'b000: if (i < 17) count++;
         default: count++;
       endcase
     return count;
@@ -138,7 +141,7 @@ module tb_sar_ctrl;
     return at_rise() || $realtime == t_pd;
   endfunction
 
-  realtime t_change [6];
+  realtime t_change [7];
 
   initial foreach (t_change[i]) t_change[i] = -1.0;
 
@@ -150,14 +153,15 @@ module tb_sar_ctrl;
   endtask
 
   always @(sel) begin
-    changed(0, "sel", on_rise_or_pd());
     if (armed && bad_drivers(sel) != 0)
-      fail($sformatf("%0d drivers without exactly one select, sel = %b", bad_drivers(sel), sel));
+      fail($sformatf("%0d drivers without a single select, sel = %b", bad_drivers(sel), sel));
   end
+  always @(sel[50:0])  changed(0, "sel", on_rise_or_pd());
+  always @(sel[56:51]) changed(6, "group sel", on_rise_or_pd() || at_fall());
   always @(hold) changed(1, "hold", on_rise_or_pd());
   always @(eoc)  changed(2, "eoc", on_rise_or_pd());
   always @(dout) changed(3, "dout", on_rise_or_pd());
-  always @(smp)  changed(4, "smp", smp ? at_fall() : on_rise_or_pd());
+  always @(smp)  changed(4, "smp", smp ? at_rise() : at_fall() || $realtime == t_pd);
   always @(cclk) changed(5, "cclk", cclk ? at_fall() : on_rise_or_pd());
 
   always @(posedge eoc) eoc_pulses++;
@@ -200,8 +204,15 @@ module tb_sar_ctrl;
   endtask
 
   task automatic check_point(input int code, input int cycle, input bit low_half, input bit last);
-    logic [50:0] wanted;
-    expect_bit($sformatf("smp in cycle %0d", cycle), smp, cycle == 2 || (cycle == 1 && low_half));
+    logic [56:0] wanted;
+    logic [5:0]  groups;
+    expect_bit($sformatf("smp in cycle %0d", cycle), smp, cycle == 2 && !low_half);
+    // groups: on ground with their parents, then off until cycle 3
+    groups = sel[56:51];
+    if (cycle == 1 && !low_half && groups !== 6'b100100)
+      fail($sformatf("group selects %b in the high half of cycle 1, expected both on ground", groups));
+    if ((cycle == 1 && low_half || cycle == 2) && groups !== 6'b000000)
+      fail($sformatf("group selects %b in cycle %0d, expected every level off", groups, cycle));
     expect_bit($sformatf("hold in cycle %0d", cycle), hold, cycle >= 4);
     expect_bit($sformatf("cclk in cycle %0d", cycle), cclk, cycle >= 3 && low_half);
     expect_bit($sformatf("eoc in cycle %0d", cycle), eoc, cycle == 1 && eoc_due);

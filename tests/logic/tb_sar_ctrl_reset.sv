@@ -10,7 +10,7 @@ module tb_sar_ctrl_reset;
   logic        pd;
   logic        decision = 1'b0;
   wire         cmp;
-  wire  [50:0] sel;
+  wire  [56:0] sel;
   wire         smp;
   wire         hold;
   wire         cclk;
@@ -31,10 +31,10 @@ module tb_sar_ctrl_reset;
   end
 
   task automatic count_unknown(input string where);
-    logic [64:0] outputs;
+    logic [70:0] outputs;
     int count = 0;
     outputs = {eoc, dout, cclk, hold, smp, sel};
-    for (int i = 0; i < 65; i++)
+    for (int i = 0; i < 71; i++)
       if ($isunknown(outputs[i])) count++;
     if (count != 0 && unknown_outputs == 0)
       $display("%0d unknown output bits %s: %b", count, where, outputs);

@@ -93,5 +93,15 @@ mutate_rtl cclk_phase 's/assign cclk = fire & ~clk;/assign cclk = fire \& clk;/'
 run_case cclk_phase --vectors "$vectors" --rtl "$work/cclk_phase.sv"
 expect cclk_phase '[ $status -eq 0 ] && ! has_line cclk_phase "failures = 0"'
 
+# groups released only on the rising edge of cycle 2, when their input switches close
+mutate_rtl group_late 's/assign group_off = float_low | track_high;/assign group_off = track_high;/'
+run_case group_late --vectors "$vectors" --rtl "$work/group_late.sv"
+expect group_late '[ $status -eq 0 ] && ! has_line group_late "failures = 0"'
+
+# tops still tracking when the groups go to ground
+mutate_rtl smp_long 's/assign smp       = track_high & ~track_late;/assign smp       = track_high;/'
+run_case smp_long --vectors "$vectors" --rtl "$work/smp_long.sv"
+expect smp_long '[ $status -eq 0 ] && ! has_line smp_long "failures = 0"'
+
 echo "errors = $errors"
 [ $errors -eq 0 ]

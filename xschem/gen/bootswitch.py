@@ -20,9 +20,11 @@ dev = [
     (N, "M11", (0.5, 0.13), dict(D="clamp", G="smpb", S="vss", B="vss"), None),
     (N, "M12", (0.5, 0.13), dict(D="smpb", G="smp", S="vss", B="vss"), None),
     (P, "M13", (1.0, 0.13), dict(S="vdd", G="smp", D="smpb", B="vdd"), None),
+    (N, "M14", (0.5, 0.13), dict(D="vin", G="gate", S="grp", B="vss"),
+     "0.5u: group of 18 units (0.17 pF) settles before top at slow, little gate load"),
     ("cpara", "C2", "2f", dict(c0="gate", c1="vss"), "wire"),
     ("cpara", "C3", "2f", dict(c0="top", c1="vss"), "wire"),
     ("cpara", "C4", "1f", dict(c0="mid", c1="vss"), "wire"),
 ]
-ports = [("in", "vin"), ("io", "top"), ("in", "smp"), ("in", "hold"), ("in", "vcm"), ("io", "vdd"), ("io", "vss")]
+ports = [("in", "vin"), ("io", "top"), ("io", "grp"), ("in", "smp"), ("in", "hold"), ("in", "vcm"), ("io", "vdd"), ("io", "vss")]
 write("bootswitch.py", ports, dev)

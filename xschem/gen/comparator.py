@@ -20,14 +20,19 @@ devices = [
     ("M8", "n", 1150, -400, "outn", "outp", "vss", "vss"),
     ("M9", "n", 750, -250, "outp", "dp", "vss", "vss"),
     ("M10", "n", 1350, -250, "outn", "dn", "vss", "vss"),
+    ("M15", "p", 2300, -600, "vdd", "dp", "ap", "vdd"),
+    ("M16", "p", 3000, -600, "vdd", "dn", "an", "vdd"),
+    ("M17", "p", 2300, -400, "ap", "outn", "outp", "vdd"),
+    ("M18", "p", 3000, -400, "an", "outp", "outn", "vdd"),
     ("M12", "p", 700, -800, "vdd", "clk", "clkb", "vdd"),
     ("M13", "n", 700, -650, "clkb", "clk", "vss", "vss"),
 ]
-LEAD = ("M1", "M0", "M3", "M11", "M5", "M7", "M9", "M12", "M13")
+LEAD = ("M1", "M0", "M3", "M11", "M5", "M7", "M9", "M15", "M17", "M12", "M13")
 groups = {
     "M1": "pair", "M2": "pair", "M0": "tail1", "M3": "pre", "M4": "pre",
     "M11": "tail2", "M5": "latp", "M6": "latp", "M7": "latn", "M8": "latn",
-    "M9": "rst", "M10": "rst", "M12": "invp", "M13": "invn",
+    "M9": "rst", "M10": "rst", "M15": "feed", "M16": "feed", "M17": "latf", "M18": "latf",
+    "M12": "invp", "M13": "invn",
 }
 wires = [
     ("C1", 1500, -700, "dp", "2f"), ("C2", 1560, -700, "dn", "2f"),
@@ -35,6 +40,7 @@ wires = [
     ("C5", 1740, -700, "tail", "1f"), ("C6", 1800, -700, "top", "1f"),
     ("C7", 1860, -700, "clkb", "1f"),
     ("C8", 1920, -700, "inp", "2f"), ("C9", 1980, -700, "inn", "2f"),
+    ("C14", 2040, -700, "ap", "1f"), ("C15", 2100, -700, "an", "1f"),
 ]
 ports = [("ipin", "inp"), ("ipin", "inn"), ("ipin", "clk"), ("opin", "outp"),
          ("opin", "outn"), ("iopin", "vdd"), ("iopin", "vss")]
