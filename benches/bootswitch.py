@@ -78,10 +78,26 @@ def hd3_dbc(held):
     return 20 * math.log10(spectrum[third] / spectrum[fundamental])
 
 
-def sampling_fit(vcm, record):
-    """Fit of held - vin against u = vin - vcm, both sides pooled: k0 + k1 u + k2 u^2 + k3 u^3."""
+def read_share(path):
+    """The group's share of the top, from the deck's group move."""
+    lines = [line.split() for line in read_lines(path) if line.strip()]
+    if len(lines) != 1 or len(lines[0]) != 2 or lines[0][0] != "share":
+        raise BenchInputError(f"{path}: expected one line 'share VALUE'")
+    share = number(lines[0][1], path)
+    if not 0 < share < 0.5:
+        raise BenchInputError(f"{path}: group share {share} out of range")
+    return share
+
+
+def sampling_fit(vcm, record, share=0.0):
+    """Fit of the switch's own error against u = vin - vcm, both sides pooled:
+    k0 + k1 u + k2 u^2 + k3 u^3.
+
+    The held top also carries the group's move from vin to ground, which the model
+    takes from the capacitors, so the fit is of held - (1 - share) vin.
+    """
     vin = np.concatenate([record["vin_p"], record["vin_n"]])
-    error = np.concatenate([record["held_p"], record["held_n"]]) - vin
+    error = np.concatenate([record["held_p"], record["held_n"]]) - (1 - share) * vin
     u = vin - vcm
     basis = np.column_stack([np.ones_like(u), u, u ** 2, u ** 3])
     coefficients, _, rank, _ = np.linalg.lstsq(basis, error, rcond=None)
@@ -208,7 +224,7 @@ def main(argv):
             "hd3_n_dbc": hd3_dbc(record["held_n"]),
             "hd3_diff_dbc": hd3_dbc(record["held_p"] - record["held_n"]),
         }
-        coefficients, residual = sampling_fit(vcm, record)
+        coefficients, residual = sampling_fit(vcm, record, read_share(folder / "share"))
         devices = read_devices([folder / "cells.spice", os.environ.get("SIGNOFF_NETLIST")])
         cases = read_pairs(folder / "pairs")
         worst = largest_voltage(devices, cases)

@@ -125,8 +125,15 @@ vinn vinn_s 0 sin({vcm} {-amp} {fin})
 rinn vinn_s vinn 50
 vddn vddn vdd 0
 xn vinn topn grpn smp_s hold_s gnd_s vcm vddn vref vss case
-xlp topp vcmb grpp vss side
-xln topn vcmb grpn vss side
+* The lower side's bottom plates rise by vcm on cycle 4 of each sample, as in the
+* converter, so a low sample is not left near ground against the clamped midpoint.
+vlift lift 0 pulse(0 1 {3*tclk} 1n 1n {9*tclk-2n} {tconv})
+blp botp_s 0 v = {vcm} + {vcm}*v(lift)*u(-sin(2*pi*{fin}*(floor(time/{tconv})*{tconv} + 1.5*{tclk})))
+blnb botn_s 0 v = {vcm} + {vcm}*v(lift)*u(sin(2*pi*{fin}*(floor(time/{tconv})*{tconv} + 1.5*{tclk})))
+rbp botp_s botp 50
+rbn botn_s botn 50
+xlp topp botp grpp vss side
+xln topn botn grpn vss side
 
 * Ron (o): smp held high while vin ramps at 0.5 V/us, top and grp held 10 mV above vin
 vsmpo smpo_s 0 pwl(0 0 {tclk} 0 {tclk+1n} {vdd} 3.8u {vdd} 3.801u 0)
@@ -158,7 +165,7 @@ xo vino topo grpo smpo_s holdo_s gndo_s vcm vddo vref vss case
 .save v(vinp) v(topp) v(grpp) v(xp.xsw.gate) v(xp.xsw.mid) v(xp.xsw.boost) v(xp.xsw.base) v(xp.xsw.turn) v(xp.xsw.clamp) v(xp.xsw.smpb) v(xp.smp) v(xp.hold) v(vddp)
 .save v(vinn) v(topn) v(grpn) v(xn.xsw.gate) v(xn.xsw.mid) v(xn.xsw.boost) v(xn.xsw.base) v(xn.xsw.turn) v(xn.xsw.clamp) v(xn.xsw.smpb) v(xn.smp) v(xn.hold) v(vddn)
 .save v(vino) v(topo) v(grpo) v(xo.xsw.gate) v(xo.xsw.mid) v(xo.xsw.boost) v(xo.xsw.base) v(xo.xsw.turn) v(xo.xsw.clamp) v(xo.xsw.smpb) v(xo.smp) v(xo.hold) v(vddo)
-.save i(vitop) i(vigrp)
+.save i(vitop) i(vigrp) v(vinp_s) v(vinn_s)
 
 .control
 run
@@ -250,7 +257,10 @@ end
 
 * Droop from 20 ns after the sampling edge to the last decision, in three pieces
 * between the group's move (cycle 3) and the bottom move (cycle 4). The 30 ns after
-* each move are counted at the mean rate of the pieces.
+* each move are counted at the mean rate of the pieces. In the first piece grp
+* floats and its driver's leakage lifts the top through the group's units without
+* taking charge from it, so that share is removed with the top-to-grp ratio of
+* the group's move in case b, where grp falls by almost 1 V.
 let tsam = tconv + 1.5 * tclk
 let tgrp = tconv + 2 * tclk
 let tmov = tconv + 3 * tclk
@@ -260,6 +270,24 @@ let scale = (tend - tsam - 20n) / span
 let droop_lsb = -1
 let mid_err_mv = -1
 let pedestal_mv = -1
+let t2 = tgrp - 2n
+let t3 = tgrp + 30n
+let rb2 = -9
+let rb3 = -9
+let gb2 = -9
+let gb3 = -9
+meas tran rb2 find v(topb) at=$&t2
+meas tran rb3 find v(topb) at=$&t3
+meas tran gb2 find v(grpb) at=$&t2
+meas tran gb3 find v(grpb) at=$&t3
+let share = 0
+if rb2 < -1 | rb3 < -1 | gb2 < -1 | gb3 < -1 | abs(gb3 - gb2) < 0.5
+  let bad = bad + 1
+else
+  let share = (rb3 - rb2) / (gb3 - gb2)
+  echo group share of the top: $&share
+  echo "share $&share" > share
+end
 foreach case a b c
   let v1 = -9
   let v2 = -9
@@ -282,10 +310,14 @@ foreach case a b c
   meas tran v5 find v(top$case) at=$&t5
   meas tran v6 find v(top$case) at=$&tend
   meas tran vm find v(x{$case}.xsw.mid) at=$&tend
-  if v1 < -1 | v2 < -1 | v3 < -1 | v4 < -1 | v5 < -1 | v6 < -1 | vm < -1 | vi < -1
+  let g1 = -9
+  let g2 = -9
+  meas tran g1 find v(grp$case) at=$&t1
+  meas tran g2 find v(grp$case) at=$&t2
+  if v1 < -1 | v2 < -1 | v3 < -1 | v4 < -1 | v5 < -1 | v6 < -1 | vm < -1 | vi < -1 | g1 < -1 | g2 < -1
     let bad = bad + 1
   else
-    let d = abs((v2 - v1) + (v4 - v3) + (v6 - v5)) * scale / lsb
+    let d = abs((v2 - v1 - share * (g2 - g1)) + (v4 - v3) + (v6 - v5)) * scale / lsb
     echo droop case $case: $&d LSB, top $&v1 to $&v6 V
     if d > droop_lsb
       let droop_lsb = d
@@ -330,7 +362,8 @@ if grp_err_mv >= 0
 end
 
 * Held record for the post script: vin at each sampling edge, and the top in hold
-* just before the next conversion's smp rises.
+* just before the next conversion's smp rises. vin is read at the source because
+* the switch kicks its pin through the 50 ohm at that very edge.
 echo "vcm $&vcm_level" > samples
 echo "index vin_p held_p vin_n held_n" >> samples
 let k = 1
@@ -341,9 +374,9 @@ while k < 65
   let hp = -9
   let vn = -9
   let hn = -9
-  meas tran ip find v(vinp) at=$&tk
+  meas tran ip find v(vinp_s) at=$&tk
   meas tran hp find v(topp) at=$&th
-  meas tran vn find v(vinn) at=$&tk
+  meas tran vn find v(vinn_s) at=$&tk
   meas tran hn find v(topn) at=$&th
   if ip < -1 | hp < -1 | vn < -1 | hn < -1
     let bad = bad + 1

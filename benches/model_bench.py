@@ -50,9 +50,16 @@ SAMPLING_FIGURES = ("sample_k1", "sample_k2", "sample_k3")
 MISMATCH_SECTIONS = ("MOSlv", "MOShv", "RES", "CAP", "HBT")
 
 LOG_ERRORS = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation\(s\) aborted|"
+                        r"Cannot open shared library|failed to load|"
                         r"interrupted due to error|simulation interrupted|Timestep too small|doAnalyses: TRAN|"
                         r"no such command|^Undefined parameter|Unable to open input file|"
                         r"^Too (few|many) parameters for subcircuit", re.M | re.I)
+
+
+# A run that pauses on 'stop when' (tran places its inputs there) reports the pause
+# with these lines, which are no failure.
+PLANNED_STOP = re.compile(r"^\s*\d+: condition met: stop[^\n]*\n(doAnalyses: Too many iterations "
+                          r"without convergence\s*\n)?\s*\n?tran simulation interrupted\s*$", re.M)
 
 
 class BenchError(RuntimeError):
@@ -67,13 +74,31 @@ def environment():
     return {name: os.environ[name] for name in names}
 
 
+def expand(text, depth=0):
+    """Project text with $ROOT resolved and the project's own includes inlined, since
+    ngspice resolves neither inside an included file's d_cosim path."""
+    if depth > 4:
+        raise BenchError("includes nested too deep")
+    lines = []
+    for line in text.replace("$ROOT", str(ROOT)).splitlines():
+        words = line.split()
+        if len(words) == 2 and words[0].lower() == ".include" and words[1].startswith(str(ROOT) + "/"):
+            included = Path(words[1])
+            if not included.is_file():
+                raise BenchError(f"no include at {included}")
+            lines.append(expand(included.read_text(), depth + 1).rstrip("\n"))
+        else:
+            lines.append(line)
+    return "\n".join(lines) + "\n"
+
+
 def deck_body(path):
-    """A project deck without its title line, with $ROOT resolved."""
+    """A project deck without its title line, with $ROOT resolved and its includes inlined."""
     path = Path(path)
     if not path.is_file():
         raise BenchError(f"no deck at {path}")
     lines = path.read_text().splitlines()
-    return "\n".join(lines[1:]).replace("$ROOT", str(ROOT)) + "\n"
+    return expand("\n".join(lines[1:]))
 
 
 def mismatch_header(text, seed):
@@ -114,12 +139,12 @@ def run_deck(folder, name, body, env, header=None):
         body,
     ])
     (folder / f"{name}.sp").write_text(deck)
-    run_env = dict(os.environ, PDK_ROOT=pdk_root, PDK="ihp-sg13g2", SIGNOFF_DIR=str(folder))
+    run_env = dict(os.environ, PDK_ROOT=pdk_root, PDK="ihp-sg13g2", SIGNOFF_DIR=str(folder), ROOT=str(ROOT))
     with open(folder / f"{name}.log", "w") as log:
         status = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log,
                                 stderr=subprocess.STDOUT, env=run_env).returncode
     text = (folder / f"{name}.log").read_text()
-    if status != 0 or LOG_ERRORS.search(text):
+    if status != 0 or LOG_ERRORS.search(PLANNED_STOP.sub("", text)):
         raise BenchError(f"{name} failed at {env['SIGNOFF_CORNER']}, see {folder / (name + '.log')}")
     return text
 

@@ -2,9 +2,10 @@
 
 .include $ROOT/benches/macro.inc
 
-* KLU and a looser relative tolerance take this run from about 22 to under 11 minutes
-* on one core; codes are unchanged and charges move by under 2% (doc/results.md)
-.option klu reltol=1e-3
+* The control's d_cosim devices make ngspice cut trtol to 1, which forces steps far
+* shorter than the analog nodes need. KLU, trtol 7 and a 10 ns step limit take the run
+* to about 60% of its time at the same reltol and codes (doc/results.md).
+.option klu xtrtol=7
 .include $ROOT/benches/top_step.inc
 
 .param period = {1/2.4e6}

@@ -3,7 +3,9 @@ Design review
 
 Before design work the plan was read against the specification and its locked
 limits. Each finding below was shown with a worked case. A second reading of the plan
-added findings 11 to 14. The table gives the case, its severity, the fix (or why there
+added findings 11 to 14. A second round on the landed converter and on the layout plan
+added findings 15 to 30, of which 23 to 26 concern the drawn array and are covered when
+it is drawn. The table gives the case, its severity, the fix (or why there
 is none) and the test or run that covers it. Figures name their run. "Golden model"
 means ``make energy`` (``model/energy.py``); "schematic" means a transistor run of
 the xschem schematics with estimated wire loads.
@@ -140,3 +142,98 @@ the xschem schematics with estimated wire loads.
        between conversions, and judges each code against its own input.
      - ``wake``: inputs -0.8 V, then 0.8, -0.7, 0.8, -0.7, 0.8 V; the last two
        codes are the reference for the first three.
+   * - 15
+     - Every DAC move is scaled by the top-plate ratio and the sample is not, so the converter clipped beyond about plus and minus 0.97 V: held inputs at -0.9912 and +0.9871 V gave codes 0 and 1023, 4.3 LSB after offset and gain (``tran`` at typical, schematic).
+     - serious
+     - An attenuation group of 18 units a side (pa from pl4, na from nl) follows its own input while tracking and goes to ground after the tops open, which scales the sample like the moves. 18 units cover a top-plate parasitic of 5% of the side (13 units), 2 units of margin and the comparator's 3 sigma offset (3 units).
+     - Golden model: ``tests/test_energy.py`` converts from -1.0 to +1.0 V without clipping at 2.9% and 5% parasitic and with plus and minus 6 mV of offset, and shows the clipping without the group. ``tran`` holds plus and minus 1.0 V at every corner (rows static_codes and static_codes_typical). Model row ``model_range``.
+   * - 16
+     - DNL was one capacitor draw, and the model's comparator offsets came from a run without mismatch.
+     - serious
+     - DNL and INL as the 95th percentile and the worst over 150 capacitor seeds, each paired with one of the 30 offset samples. The model bench runs the offset deck for the 30 fixed seeds at its corner and takes each sample's offsets at 0.47, 0.5, 0.75 and 1.0 V.
+     - ``model`` bench (dnl_lsb is the worst), ``tests/test_adc.py``.
+   * - 17
+     - Nothing checked the P/N top-plate balance, and the comparator's input capacitance was taken at one bias point.
+     - serious
+     - The model takes each top's parasitic against its own voltage, from block runs at 0 to 1.0 V. A step test on each top gives the ratio mismatch.
+     - Project row ``top_balance`` on the ``balance`` bench (at most 0.1%, schematic). The drawn array's own row comes with the layout.
+   * - 18
+     - The model sampled instantly, so its SNDR near Nyquist showed quantization and noise only.
+     - serious
+     - The bootswitch bench samples and holds a coherent sine near Nyquist at every corner, and the model takes the fitted sampling error (k1, k2, k3) of its corner.
+     - Project row ``sampling_hd3`` (at most -72 dBc), ``model`` bench.
+   * - 19
+     - The energy window started at the first reset after power-down.
+     - minor
+     - One warm-up conversion before the eight held inputs, and codes, energy and power over the eight.
+     - ``tran``.
+   * - 20
+     - Driver settling was judged against the slot's own end value.
+     - minor
+     - Error against the target level.
+     - ``drv`` bench, row ``driver_settling``, planted fault ``driver_short_vcm_path``.
+   * - 21
+     - Power and power-down current left out the kit cells on vddd.
+     - minor
+     - vddd current printed beside both.
+     - ``tran`` (vddd_current_ua), ``wake`` (pd_vddd_current_ua).
+   * - 22
+     - At fast with 1.08 V the comparator's first stage had no gain at 1.0 V common mode.
+     - serious
+     - A second latch supply per side gated by the integrating node hands over after 0.21 to 0.34 V of fall (doc/failures.md).
+     - The noise and speed benches run every corner at its own supply and at 1.08 V and judge the worse (rows comparator_noise and comparator_decision). Offset at fast with 1.08 V recorded once (6.88 mV 3 sigma at 1.0 V, 30 seeds).
+   * - 23
+     - Layout plan: P and N interleaved column by column couple the two tops by 60 to 120 fF.
+     - serious
+     - P and N in separate blocks, common centroid as blocks, grounded lines on the boundaries.
+     - Not drawn yet (signoff/pending ``dac_array-layout``).
+   * - 24
+     - Layout plan: TopMetal1 leads cannot leave through the dummy ring at the unit pitch.
+     - serious
+     - Spines and exits on TopMetal2, P and N as mirror images.
+     - Not drawn yet (DRC of the drawn array).
+   * - 25
+     - Layout plan: all bottom nets under one top spine load that top alone.
+     - serious
+     - Bottom nets leave on the edge opposite the top exits, with a per-group weight check.
+     - Not drawn yet (the drawn array's rows).
+   * - 26
+     - Layout plan: the kit cell's Metal5 plate alone is about 5% bottom parasitic.
+     - minor
+     - Bottom parasitic budgeted per net from the kit cell and track.
+     - Not drawn yet (extraction and ``tran`` energy).
+   * - 27
+     - The group nets had no drivers, so a floating group would drop out of its parent's moves.
+     - serious
+     - 19 drivers and 57 selects. The control copies the parent's select from cycle 3 on, turns the group's levels off from the falling edge of cycle 1 and parks it at ground with pd.
+     - Logic bench with 19-driver vectors and group checks, two RTL mutations in its self-test, cosim smoke run, ``tran`` at three corners.
+   * - 28
+     - A plain transmission gate as the group's input switch stops near 0.45 V at slow.
+     - serious
+     - The group's switch shares its side's bootstrapped gate.
+     - ``bootswitch`` bench with the group's switch and driver as load, ``tran`` at slow.
+   * - 29
+     - g = Cp + 2 leaves no room for the comparator's offset at the ends.
+     - serious
+     - g = 18 includes 3 units for the 3 sigma offset.
+     - Golden model with plus and minus 6 mV, ``model_range`` over the offset samples, ``tran`` with plus and minus 1.0 V.
+   * - 30
+     - With the group the steps move inward, so inputs placed at plus and minus 0.5 V no longer sit at the hand-over from N to the P pairs.
+     - minor
+     - ``tran`` places its inputs half an LSB either side of each step by the gain of a step test on a copy of the tops in the same run.
+     - Project row ``transition_placement`` (within 2 LSB on the line fitted to the same run's codes).
+   * - 31
+     - The group was to go to ground on the rising edge of cycle 3, the edge on which the
+       tops open. Its driver turns on within two gate delays, faster than the
+       bootstrapped gate falls, so the group's bottom would leave its input while the top
+       still tracks, and the sample would take a signal-dependent share of that move. The
+       next edge after the rising edge of cycle 3 is the falling edge that fires D1.
+     - serious
+     - The tops open on the falling edge of cycle 2 (smp is the high half of cycle 2), so
+       the group goes to ground half a cycle after the sample and half a cycle before D1.
+       Tracking lasts 208 ns, about 80 time constants of the switch and the array. The
+       group's levels are off from the falling edge of cycle 1, half a cycle before its
+       input switch closes.
+     - Logic bench (smp edges and the group selects in cycles 1 to 3, with the mutations
+       ``smp_long`` and ``group_late`` in its self-test), cosim smoke run, ``bootswitch``
+       bench on the same timing.

@@ -626,3 +626,33 @@ def test_model_figures_take_the_worst_offset_sample():
         assert result["worst_dnl"]["sample"] == tables.index(step) + 1
         assert result["dnl_percentile_lsb"] < result["dnl_lsb"]
         assert result["sndr_db"] == min(result["sndr_values"])
+
+
+def test_planned_stop_is_no_failure():
+    planned = ("21: condition met: stop  when time = 1.05e-06\n"
+               "doAnalyses: Too many iterations without convergence\n\n"
+               "tran simulation interrupted\n")
+    assert not model_bench.LOG_ERRORS.search(model_bench.PLANNED_STOP.sub("", planned))
+    # an interruption without the stop condition, or an error after it, still fails
+    assert model_bench.LOG_ERRORS.search(model_bench.PLANNED_STOP.sub("", "tran simulation interrupted\n"))
+    assert model_bench.LOG_ERRORS.search(model_bench.PLANNED_STOP.sub("", planned + "Error: no such vector\n"))
+
+
+def test_deck_body_inlines_project_includes():
+    body = model_bench.deck_body(ROOT / "tests/cases/model_include_top.sp")
+    assert "$ROOT" not in body
+    assert f'simulation="{ROOT}/build/cosim/sar_ctrl_cosim.so"' in body
+    assert ".include" not in body
+    assert body.index("d_cosim") < body.index("v1 a 0 1")
+
+
+def test_deck_body_fails_on_a_missing_include(tmp_path, monkeypatch):
+    deck = tmp_path / "deck.sp"
+    deck.write_text("* title\n.include $ROOT/tests/cases/no_such_file.inc\n")
+    with pytest.raises(model_bench.BenchError):
+        model_bench.deck_body(deck)
+
+
+def test_unloaded_cosim_library_is_a_failure():
+    log = "Cannot open shared library /x/y.so: cannot open shared object file\n"
+    assert model_bench.LOG_ERRORS.search(log)

@@ -52,6 +52,7 @@ def write_pairs(folder, values, cases=("r", "s")):
 
 def make_run(folder, p_terms=None, n_terms=None, pairs=None):
     write_samples(folder, p_terms or {}, n_terms or {})
+    (folder / "share").write_text("share 0.07\n")
     write_pairs(folder, pairs or {})
     shutil.copy(CASES / "bootswitch_cells.spice", folder / "cells.spice")
 
@@ -132,7 +133,10 @@ def test_main_prints_the_figures(tmp_path, capsys, monkeypatch):
     make_run(tmp_path, terms, terms)
     code, figures, _ = run_main(tmp_path, capsys, monkeypatch)
     assert code == 0
-    assert figures["sample_k1"] == pytest.approx(-0.07, abs=1e-6)
+    # make_run writes a group share of 0.07, which the fit takes out of k1 and k0
+    assert figures["sample_k1"] == pytest.approx(0.0, abs=1e-6)
+    assert figures["sample_k0"] == pytest.approx(-0.03 + 0.07 * VCM, abs=1e-6)
+    assert figures["sample_k2"] == pytest.approx(0.001, abs=1e-6)
     assert figures["sample_k3"] == pytest.approx(0.004, abs=1e-6)
     assert figures["hd3_dbc"] == pytest.approx(cubic_hd3_dbc(-0.07, 0.004), abs=0.05)
 
@@ -171,7 +175,7 @@ def test_vmax_channel_leaves_out_the_bulk(tmp_path, capsys, monkeypatch):
 
 # missing and garbled inputs
 
-@pytest.mark.parametrize("name", ["samples", "pairs", "cells.spice"])
+@pytest.mark.parametrize("name", ["samples", "pairs", "cells.spice", "share"])
 def test_missing_file_fails(tmp_path, capsys, monkeypatch, name):
     make_run(tmp_path)
     (tmp_path / name).unlink()
@@ -225,3 +229,21 @@ def test_ports_in_another_order_fail(tmp_path, capsys, monkeypatch):
     (tmp_path / "cells.spice").write_text(netlist.replace("vin top grp", "top vin grp"))
     code, _, _ = run_main(tmp_path, capsys, monkeypatch)
     assert code != 0
+
+
+def test_group_share_is_taken_out_of_the_fit(tmp_path):
+    # held = (1 - 0.07) vin exactly: no switch error once the group's share is removed
+    vin = VCM + 0.4 * np.sin(2 * np.pi * 31 * np.arange(64) / 64)
+    record = {"vin_p": vin, "held_p": 0.93 * vin, "vin_n": 2 * VCM - vin, "held_n": 0.93 * (2 * VCM - vin)}
+    coefficients, residual = bench.sampling_fit(VCM, record, share=0.07)
+    assert np.allclose(coefficients, 0, atol=1e-12)
+    plain, _ = bench.sampling_fit(VCM, record)
+    assert plain[1] == pytest.approx(-0.07, abs=1e-9)
+    assert plain[0] == pytest.approx(-0.07 * VCM, abs=1e-9)
+
+
+@pytest.mark.parametrize("text", ["share\n", "share x\n", "share 0.7\n", "gain 0.07\n", ""])
+def test_bad_share_fails(tmp_path, text):
+    (tmp_path / "share").write_text(text)
+    with pytest.raises(bench.BenchInputError):
+        bench.read_share(tmp_path / "share")

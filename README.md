@@ -12,14 +12,23 @@ charge, and after them only the P array works. Unlike the paper, the fine pairs 
 redundant capacitor Crest sit on the P array from the start, so there are no connection
 switches (see doc/design_review.rst, finding 1).
 
+Every DAC move is scaled by the ratio of the array to all the capacitance on its top
+plate, while a top-plate sample is not, so a plain array of this kind clips short of
+full scale. An attenuation group of 18 units on each side (pa, split from pl4, and na,
+split from nl) follows its own input while the tops track and goes to ground half a
+cycle after they open. That scales the sample by the same kind of ratio as the moves,
+and plus and minus 1.0 V convert with room to spare. The price is a gain of about
+0.96: the codes run from about 21 to 1002 over the full input range.
+
 ```
  vinp --[bootswitch]--+-- topp ---------------+
-                      |  P array (256 Cu):    |      +------------+
-                      |  pairs 64..1 + Crest  +----->| comparator |-- cmp --+
- vinn --[bootswitch]--+-- topn ---------------+      | double-tail|         |
-                      |  N array (256 Cu):           +-----^------+         |
-                      |  two halves of 128                 | cclk           |
-      17 drivers (vref, vcm, ground) on the bottom plates <-+---- sar_ctrl <-+
+             |        |  P array (256 Cu):    |      +------------+
+             +- pa ---+  pairs 64..1, Crest,  +----->| comparator |-- cmp --+
+                      |  group pa of 18       |      | double-tail|         |
+ vinn --[bootswitch]--+-- topn ---------------+      +-----^------+         |
+             |        |  N array (256 Cu):                 | cclk           |
+             +- na ---+  halves 128 / 110, group na of 18  |                |
+      19 drivers (vref, vcm, ground) on the bottom plates <-+---- sar_ctrl <-+
                                                                  dout[9:0], eoc
 ```
 
@@ -99,7 +108,7 @@ the behavioural model on a 2,048-point coherent sine.
 | vref, vcm | in | 1.0 V reference and 0.5 V common mode |
 | clk | in | 2.4 MHz, twelve cycles per conversion |
 | pd | in | power-down, active high, also the reset of the control |
-| dout0 to dout9 | out | last code, offset binary, valid from the rising edge of eoc |
+| dout0 to dout9 | out | last code, offset binary, valid from the rising edge of eoc; gain about 0.96, so plus and minus 1.0 V give codes near 1002 and 21 |
 | eoc | out | one-cycle strobe per conversion |
 | vdd | supply | analog supply, 1.2 V |
 | vddd | supply | supply of the control's interface cells |

@@ -20,21 +20,84 @@ energy row is a stretch row and stays unmet with its figure.
 
 Each block's short bench was run at the supply crossings, fast devices at 85 C with
 1.08 V and slow devices at -20 C with 1.32 V (`signoff sim ... --at vdd=...`,
-schematic). Every row held except one. At fast with 1.08 V the comparator's first stage
-had a gain of -0.007 at 1.0 V common mode when the latch took over, against 6.3 at
-0.75 V, so the noise bench found no estimate there. Cause: with the inputs at 1.0 V the
-tail node sits at 0.78 V and the integrating nodes, precharged to only 1.08 V, run into
-it before the latch fires. Decisions at 0.5 LSB are still right (23 ns), but noise and
-offset at that point fall to the latch alone. Fix: not yet. The case is listed in
-signoff/pending. A later latch handover or a first stage with more headroom at high
-common mode are the candidates.
+schematic). At fast with 1.08 V the comparator's first stage had a gain of -0.007 at
+1.0 V common mode when the latch took over, against 6.3 at 0.75 V, so the noise bench
+found no estimate there. Once the noise and speed benches ran every corner at 1.08 V as
+well, the case showed up wider: a gain of only 1.6 at typical with 1.08 V (noise
+estimate 0.468 mV), 2e-4 at fast with wcs passives, and a 3 sigma offset of 14.6 mV at
+1.0 V at fast with 1.08 V (30 seeds, `comparator_offset --corner fast --at vdd=1.08`).
 
-| Bench | fast, 85 C, 1.08 V | slow, -20 C, 1.32 V |
-|---|---|---|
-| bootswitch droop | 0.041 LSB | 0.158 LSB |
-| drv settling, leakage | 28.3 ns, 10.9 nA | 45.6 ns, 0.0006 nA |
-| comparator decision | 23.0 ns | 27.7 ns |
-| comparator noise | no estimate at 1.0 V (see above) | 0.112 mV |
+Cause: the latch took over only after the integrating nodes had fallen about 0.40 V,
+because the NMOS devices holding the outputs low are gated by those nodes. With the
+inputs at 1.0 V and a 1.08 V supply the tail node of the input pair sits at 0.78 to
+0.82 V, so the pair ran out of headroom first.
+
+Attempts: weaker or longer output holds hand over early, but their channel charge couples
+the faster-falling node into its output and flips 1 mV decisions at fast. A stronger latch
+tail raised the offset sigma to about 10 mV at 0.47 V. A second stage with only PMOS
+inputs on the integrating nodes (after the double-tail comparators of Schinkel et al.,
+2007, and Miyahara et al., 2008) moved the handover with the PMOS threshold instead. It
+worked at fast but not at slow and -20 C, where about 0.5 V of fall was needed (gain 0.16
+at 1.05 V). A stronger tail lowers the tail node, but it needs 14 um by 14 um integration
+capacitors to keep the fall slower than the latch, and slow was still short (gain 1.2).
+
+Fix: the latch keeps its NMOS output holds and clocked PMOS tail, and gains a second
+supply per side, a PMOS gated by the integrating node (8/0.13) in series with a
+cross-coupled PMOS (0.5/0.13). The latch pair is made smaller (PMOS 0.5/0.5, NMOS
+0.5/0.3). The new path takes over early where the PMOS threshold is low and the tail
+sits high (fast), and the clocked tail still sets the handover at slow, so the handover
+comes after 0.21 to 0.34 V of fall. At fast with 1.08 V the gain at 1.0 V common mode is
+2.98, the noise estimate 0.276 mV and the 3 sigma offset 6.88 mV (30 seeds), and every
+comparator row holds at each corner, supply crossing and passives crossing (schematic,
+`signoff sim` of comparator_noise, comparator_speed and comparator_offset). The price is
+8 to 14% more energy a decision (1.84 pJ worst, slow at 1.32 V) and 75 nA of idle
+current at fast, up from 34 nA. The weakest point left is fast with 1.08 V at 1.05 V
+common mode, with a gain of 1.9 and a noise estimate of 0.388 mV.
+
+## Stale control outputs after an ngspice reset
+
+The first whole-converter run with the attenuation group clipped both ends (codes 989
+and 16 for plus and minus 1.0 V against about 1001 and 21) while the codes near the
+steps were right (`signoff sim signoff/daptwostep.toml tran --corner typical`,
+schematic). The tops showed that the pl4 and Crest plates floated with the P top, so
+the group's move in cycle 3 was 22% too large. Cause: the deck measured the gain in a
+short first run, then used `alterparam` and `reset` before the conversion run. After the
+reset the d_cosim model kept the Verilated control's state but its outputs in ngspice
+started at zero, and a select that was already high before the reset never sent a new
+event. Every driver whose level had not changed since power-down stayed with no switch
+on. Fix: one run only. The deck stops after the step test with `stop when`, places the
+inputs with `alter` on the input sources' PWL points and resumes.
+
+## Top-plate step test depends on the comparator's history
+
+The first step test of the tops gave a P/N ratio mismatch of 0.13% at slow and 0.12%
+at fast against 0.1% (`signoff sim signoff/daptwostep.toml balance`, schematic), and the
+figure followed the order in which the two sides were stepped, not the side. Cause: with
+the clock low the comparator's tail node floats, so its input capacitance depends on the
+voltage the tail was left at. Fix: the bench fires the comparator once before each step,
+as the converter does before every move. The mismatch is then under 0.001% at every corner.
+
+## Crossings with the attenuation group
+
+Each block's short bench was run once more on 2026-12-25 at the supply crossings and at
+the passives crossings (fast devices with wcs passives, slow devices with bcs passives,
+from a copy of the configuration with only the corners' res, cap and hbt changed), with
+`signoff sim signoff/daptwostep.toml BENCH --corner C [--at vdd=V]`, schematic. Noise and
+decision time are the worse of the corner's supply and 1.08 V.
+
+| Bench | fast, 1.08 V | slow, 1.32 V | fast, wcs passives | slow, bcs passives |
+|---|---|---|---|---|
+| comparator noise (mV) | 0.276 | 0.174 | 0.280 | 0.176 |
+| comparator decision (ns) | 16.2 | 25.3 | 17.0 | 23.9 |
+| comparator offset, 3 sigma at 1.0 V (mV, 30 seeds) | 6.88 | | | |
+| drv settling (ns), leakage (nA) | 28.4, 10.9 | 45.6, 0.00065 | 30.7, 9.85 | 61.9, 0.00067 |
+| bootswitch droop (LSB), HD3 (dBc) | 0.310, -61.53 | 0.179, -84.81 | 0.243, -62.24 | not run |
+
+The bootswitch figures in this table come from an earlier revision of its bench, before
+the group's leakage share was taken out of the droop and before the record lifted the
+lower side on cycle 4, so both read worse than the present bench would give. They were
+not run again, and the bootswitch at slow with bcs passives was not run at all, so
+these cases stay listed in signoff/pending.
 
 ## Driver leakage into the reference energy at fast
 
@@ -44,6 +107,40 @@ each of the 17 drivers leaks about 10 nA at fast and 85 C (drv bench), and the 1
 from vcm over a 5 us conversion is as much charge as the whole reset. Fix: not yet. The
 row is a stretch row, and drivers scaled to their loads would cut the leakage with the
 bottom-plate parasitic.
+
+## Held samples near Nyquist at fast
+
+The first sample-and-hold record of the bootswitch bench (64 samples of a -1 dBFS sine,
+31 periods, one per conversion) gave -60.8 dBc of HD3 at fast against -72 dBc, while it
+gave -73.4 dBc read right after the sampling edge (`signoff sim ... bootswitch --corner
+fast`, schematic). Cause: the record kept every bottom plate on vcm, so a low sample sat
+near ground through cycles 4 to 12 while the midpoint was clamped to vcm, and the inner
+switch's off-current at 85 C lifted it. In the converter the lower side's plates rise by
+vcm on cycle 4, so its top is then near the clamp. Fix, in part: the record lifts the
+lower side's bottom plates by vcm on cycle 4 of each sample, as the control does. That
+gives -69.96 dBc at fast (2026-12-25, `signoff sim signoff/daptwostep.toml bootswitch
+--corner fast`, schematic), still 2 dB short, with a cubic term of -5.5e-3 per V^2 in
+the fit of the held error, and -80.8 dBc at typical. The row stays in signoff/pending.
+The distortion is 0.14 mV at -1 dBFS, under a tenth of an LSB.
+
+## Bootswitch bench load and step failures
+
+With the 256-unit array cell as the load of each top, the held tops drifted by about
+0.1 mV/us while the bootswitch drew 3 pA, a numerical effect of the units' series
+resistors in many parallel branches. The bench lumps each side's units into two kit MIM
+capacitors of the same area and edge (238 units to the bottom plates, 18 on the group
+net). The long record also stopped with 'timestep too small' a few ns after some
+sampling edges. A 10 ns step limit, 10 pF on the bench's vcm behind its 100 ohm and
+short cases that stop after their conversions let it complete. The cause was not found.
+
+## Group driver leakage in the droop cases
+
+The first droop figure with the attenuation group was 0.29 LSB at fast against 0.25.
+Cause: in the bench, the group's driver leaks while the group net floats between the
+sampling edge and cycle 3, which moves the top through the group's capacitors without
+taking charge from the top. That is not droop of the sample. Fix: the bench removes
+that share with the top-to-group ratio of its own group move (0.0695), which gives
+0.051 LSB at fast.
 
 ## Bootswitch Ron too high
 
