@@ -49,8 +49,8 @@ $(VECTORS): model/energy.py model/sequence.py
 
 energy:
 	$(PYTHON) model/energy.py
-	@echo "# with the estimated wire loads of the schematics (2.2% top from the fitted gain of tran, 1% bottom)"
-	$(PYTHON) model/energy.py --top-parasitic 0.022 --bottom-parasitic 0.01 | grep two_step
+	@echo "# with the estimated wire loads of the schematics (2.9% top from the fitted gain of tran, 1% bottom)"
+	$(PYTHON) model/energy.py --top-parasitic 0.029 --bottom-parasitic 0.01 | grep -E "two_step|gain|code_at"
 
 # conversion control
 include mk/logic.mk

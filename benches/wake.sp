@@ -2,10 +2,10 @@
 
 .include $ROOT/benches/macro.inc
 
-* The control's d_cosim devices make ngspice cut trtol to 1, which forces steps far
-* shorter than the analog nodes need. KLU, trtol 7 and a 10 ns step limit take the run
-* to about 60% of its time at the same reltol and codes (doc/results.md).
-.option klu xtrtol=7
+* KLU, a relative tolerance of 1e-3 and a 10 ns step limit halve the run time with the
+* same codes and charges within 2% (doc/results.md). Keeping 1e-4 with trtol 7 for the
+* d_cosim devices was as fast, but failed its first step at fast.
+.option klu reltol=1e-3
 
 .param period = {1/2.4e6}
 * cycle 1 of the first conversion starts on the third rising clk edge after pd falls

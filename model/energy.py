@@ -225,7 +225,7 @@ def main(argv=None):
         phases, sources, errors = two_step_average(args.bits, args.top_parasitic, args.bottom_parasitic,
                                                    args.group)
         units = unit_count(args.bits)
-        switching = sum(v for k, v in phases.items() if k not in ("reset", "track"))
+        switching = sum(v for k, v in phases.items() if k not in ("reset", "track", "decide"))
         total = sum(phases.values())
 
         print(f"bits = {args.bits}")

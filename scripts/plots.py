@@ -18,13 +18,13 @@ import energy  # noqa: E402
 
 
 def energy_by_phase(path):
-    phases, _, _ = energy.two_step_average(10)
+    phases, _, _ = energy.two_step_average(10, top_parasitic=0.029, bottom_parasitic=0.01, group=18)
     names = list(phases)
     values = [phases[name] for name in names]
     figure, axes = plt.subplots(figsize=(6, 3), dpi=100)
     axes.bar(names, values, color="tab:blue")
     axes.set_ylabel("CVref^2 per conversion")
-    axes.set_title(f"Golden model, ideal capacitors: {sum(values):.2f} CVref^2 in all")
+    axes.set_title(f"Golden model, 2.9% top and 1% bottom parasitic: {sum(values):.2f} CVref^2")
     axes.tick_params(axis="x", rotation=45)
     figure.tight_layout()
     figure.savefig(path)

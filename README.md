@@ -86,6 +86,16 @@ every configuration in signoff/. `make tran CORNER=slow` (or `fast`) runs the sa
 at another corner, and an unknown corner stops with the list of corners. `make wake`
 releases pd mid-run. `make agree` runs the eight-input transistor conversion against the
 behavioural model with noise off.
+
+tran converts one warm-up input and then eight held inputs: plus and minus 1.0 V, and
+inputs half an LSB either side of the steps at 0 and near plus and minus 0.5 V. Before
+the conversions it steps the bottom plates of a second copy of the array and its loads,
+and places those inputs by the gain that this step test gives. Its codes, energy and
+power are taken over the eight held inputs. power_uw is the analog supply vdd plus what
+vref and vcm deliver. vddd_current_ua, printed beside it, is the mean current of the
+kit cells between the control and the analog blocks on vddd, and wake prints the same
+in power-down as pd_vddd_current_ua beside pd_current_ua (vdd, vref and vcm). The
+control's own power is the flow's logic_power.
 `make energy` prints the golden model's reference energy and
 unit-capacitor counts for the conventional and the two-step schemes. `make sndr` runs
 the behavioural model on a 2,048-point coherent sine.
@@ -93,10 +103,10 @@ the behavioural model on a 2,048-point coherent sine.
 | Target | What it runs | Time |
 |---|---|---|
 | `make` | xschem netlists, macro netlist, Verilator library of the control, golden vectors | under a minute |
-| `make tran` | whole converter, eight conversions, one corner | about 19 minutes on one core |
-| `make wake` | power-down, release, five conversions | about 13 minutes |
+| `make tran` | whole converter, step test, a warm-up and eight conversions, one corner | about 13 minutes on one core beside other runs |
+| `make wake` | power-down, release, five conversions | about 7 minutes |
 | `make energy` | golden model of the switching sequence | seconds |
-| `make agree` | model against the eight-input transistor run, one corner | about 20 minutes |
+| `make agree` | model against the eight-input transistor run, one corner | about 15 minutes |
 | `make sndr` | behavioural model, nominal parameters | seconds |
 | `make check` | tests and every signoff configuration | 37 to 45 minutes on 8 cores |
 

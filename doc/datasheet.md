@@ -3,16 +3,23 @@
 daptwostep is a 10-bit, 200 kS/s differential SAR ADC macro on IHP SG13G2. It samples
 2.0 Vpp differential around 0.5 V on two 256-unit MIM arrays through bootstrapped
 switches, decides with a double-tail dynamic comparator, and converts in twelve cycles of
-a 2.4 MHz clock. A SystemVerilog control sets 17 bottom-plate drivers to the reference,
+a 2.4 MHz clock. A SystemVerilog control sets 19 bottom-plate drivers to the reference,
 the common mode or ground.
+
+An attenuation group of 18 units on each side samples on its own input and goes to
+ground after the sample, so the sample shrinks by the same kind of ratio as every DAC
+move and the whole input range converts. The transfer has a gain of about 0.96: plus and
+minus 1.0 V give codes 1002 and 21 at every corner, and the steps at 768, 512 and 256
+sit near +522, 0 and -522 mV (tran at typical, slow and fast, schematic, `signoff sim
+signoff/daptwostep.toml tran --corner C`, 2026-12-25).
 
 ## Operation
 
 | Cycle | Action |
 |---|---|
-| 1 | eoc and the last code leave. Every bottom plate returns to its sampling state while the tops float, then tracking starts on the falling clock edge. |
-| 2 | The tops track the inputs. |
-| 3 | The sample is taken on the rising edge. D1 is decided with no move. |
+| 1 | eoc and the last code leave. Every bottom plate returns to its sampling state while the tops float, the groups to ground with pl4 and nl. On the falling edge the groups' drivers turn every level off. |
+| 2 | The tops and the groups track their inputs in the high half. The sample is taken on the falling edge. |
+| 3 | The groups go to ground on the rising edge and follow pl4 and nl from then on. D1 is decided with no other move. |
 | 4 | The lower side lifts every bottom plate by Vcm. D2. |
 | 5 | One N half moves by Vcm toward P, so both N halves end level. D3. |
 | 6 to 12 | P pair k (k = 4 to 10, 64 to 1 units a half) moves by Vcm, down on the MSB half or up on the LSB half. D4 to D10. |
@@ -26,28 +33,34 @@ reset. The first conversion starts on the third rising clock edge after pd falls
 
 | Block | Design | Main sizes |
 |---|---|---|
-| bootswitch | bootstrapped NMOS T-switch, midpoint clamped to vcm from cycle 4 | 3 um / 0.13 um switches, 120 fF bootstrap MIM, 1 um clamp |
-| dac_array | 512 cap_cmim units of 2.4 um square (9.0 fF), 100 dummies | P: pairs 64 to 1 and Crest of 2, N: two halves of 128 |
+| bootswitch | bootstrapped NMOS T-switch, midpoint clamped to vcm from cycle 4, and the group's switch on the same gate | 3 um / 0.13 um switches, 0.5 um / 0.13 um group switch, 120 fF bootstrap MIM, 1 um clamp |
+| dac_array | 512 cap_cmim units of 2.4 um square (9.0 fF), 100 dummies | P: pairs 64 to 1 with pl4 of 46, Crest of 2, group pa of 18; N: nm of 128, nl of 110, group na of 18 |
 | drv | PMOS to vref, NMOS plus PMOS to vcm, NMOS to ground, NAND3 interlock for break-before-make | vcm NMOS 2 um / 0.25 um |
-| comparator | double-tail dynamic comparator, NMOS input pair | pair 24 um / 0.7 um, 5 um square integration MIMs, 0.8 to 1.5 pJ a decision (comparator_speed over the three corners, signoff sim, schematic) |
-| sar_ctrl | 12-cycle sequencer with one-hot selects | 81 flip-flops after Yosys synthesis in the stock flow |
+| comparator | double-tail dynamic comparator, NMOS input pair, and a second latch supply per side gated by the integrating node | pair 24 um / 0.7 um, 5 um square integration MIMs, 0.9 to 1.8 pJ a decision (comparator_speed at the corners and crossings, signoff sim, schematic) |
+| sar_ctrl | 12-cycle sequencer with one-hot selects, the groups' selects gated off from the falling edge of cycle 1 to the rising edge of cycle 3 | flip-flops after Yosys synthesis in the stock flow |
 
 ## Energy
 
 The golden model (`make energy`) gives an average of 10.54 CVref^2 for the forward
-moves, as the reference paper gives for its first part, and 31.88 CVref^2 for the reset,
-42.42 CVref^2 in all with ideal capacitors. The conventional scheme needs 1363.33
-CVref^2 with 2048 units against 512 here. With 2.2% top-plate and 1% bottom-plate
-parasitic the model gives 45.44 CVref^2. The full signoff run of commit 204495b
-measured 47.7, 44.4 and 74.1 CVref^2 at typical, slow and fast (tran, schematic), the
-last one raised by driver leakage from vcm. The reset cost is the reason the reference-energy row (15
-CVref^2, stretch) is not met (doc/failures.md).
+moves of the bare sequence, as the reference paper gives for its first part, and 31.88
+CVref^2 for the reset, 42.42 CVref^2 in all with ideal capacitors. The conventional
+scheme needs 1363.33 CVref^2 with 2048 units against 512 here. With the attenuation
+groups, 2.9% top-plate and 1% bottom-plate parasitic the model gives 46.22 CVref^2. The
+groups draw from the inputs and ground only. The whole-converter runs of 2026-12-25
+measured 48.8, 47.5 and 71.3 CVref^2 at typical, slow and fast over the eight held
+inputs after one warm-up conversion (`signoff sim signoff/daptwostep.toml tran --corner
+C`, schematic), the last one raised by driver leakage from vcm. The reset cost is the
+reason the reference-energy row (15 CVref^2, stretch) is not met (doc/failures.md).
 
 ![Reference energy by phase, golden model](energy_by_phase.png)
 
-The behavioural model with the nominal design (2.2% top-plate parasitic, unit mismatch
-from the kit's figure, 0.35 mV comparator noise, seed 1) gives 59.7 dB SNDR for a
--1 dBFS tone at 99.7 kHz (`make sndr`, model). The plots are drawn by scripts/plots.py.
+The behavioural model with parameters from the block runs at typical gives 59.8 dB SNDR
+for a -1 dBFS tone near Nyquist, the worst of 30 comparator mismatch samples, and a DNL
+of 0.148 LSB at the 95th percentile and 0.175 LSB worst over 150 capacitor seeds
+(`signoff sim signoff/daptwostep.toml model --corner typical`, 2026-12-25). The plots
+are drawn by scripts/plots.py (it needs matplotlib): the energy by phase from the golden
+model with the groups and the schematic's parasitics, and the spectrum from the
+behavioural model with its default parameters and seed 1, which gives 59.0 dB.
 
 ![Model spectrum](model_spectrum.png)
 
