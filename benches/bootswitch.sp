@@ -127,9 +127,7 @@ vddn vddn vdd 0
 xn vinn topn grpn smp_s hold_s gnd_s vcm vddn vref vss case
 * The lower side's bottom plates rise by vcm on cycle 4 of each sample, as in the
 * converter, so a low sample is not left near ground against the clamped midpoint.
-* The lift ends 40 ns before each conversion ends, so the sign term, which steps at
-* that boundary, is always multiplied by zero when it steps.
-vlift lift 0 pulse(0 1 {3*tclk} 5n 5n {9*tclk-50n} {tconv})
+vlift lift 0 pulse(0 1 {3*tclk} 1n 1n {9*tclk-2n} {tconv})
 blp botp_s 0 v = {vcm} + {vcm}*v(lift)*u(-sin(2*pi*{fin}*(floor(time/{tconv})*{tconv} + 1.5*{tclk})))
 blnb botn_s 0 v = {vcm} + {vcm}*v(lift)*u(sin(2*pi*{fin}*(floor(time/{tconv})*{tconv} + 1.5*{tclk})))
 rbp botp_s botp 50

@@ -60,11 +60,52 @@ def limit(spec):
     return text
 
 
+def run_minutes(spec_folder):
+    """Wall minutes of every bench run under a signoff spec folder, as
+    {(bench, run): minutes}, from the time its command file was written to the last
+    write of its log."""
+    spec_folder = Path(spec_folder)
+    if not spec_folder.is_dir():
+        raise SystemExit(f"results_table: no run folder {spec_folder}")
+    times = {}
+    for bench in sorted(path for path in spec_folder.iterdir() if path.is_dir()):
+        for run in sorted(path for path in bench.iterdir() if path.is_dir()):
+            for log in ("run.log", "command.log"):
+                start, end = run / f"{log}.cmd", run / log
+                if start.is_file() and end.is_file():
+                    minutes = (end.stat().st_mtime - start.stat().st_mtime) / 60
+                    if minutes < 0:
+                        raise SystemExit(f"results_table: {end} is older than its command file")
+                    times[(bench.name, run.name)] = minutes
+                    break
+            else:
+                raise SystemExit(f"results_table: {run} holds no log with its command file")
+    if not times:
+        raise SystemExit(f"results_table: no bench run under {spec_folder}")
+    return times
+
+
+def time_lines(times):
+    """Per-bench table of wall minutes at each corner; samples are summed."""
+    table = {}
+    for (bench, run), minutes in times.items():
+        corner = run.split("_sample_")[0]
+        entry = table.setdefault(bench, {})
+        entry[corner] = entry.get(corner, 0.0) + minutes
+    corners = sorted({corner for entry in table.values() for corner in entry})
+    lines = ["| Bench | " + " | ".join(corners) + " |", "|---" * (len(corners) + 1) + "|"]
+    for bench, entry in sorted(table.items()):
+        cells = [f"{entry[c]:.1f}" if c in entry else "" for c in corners]
+        lines.append(f"| {bench} | " + " | ".join(cells) + " |")
+    return lines
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--values", default="build/signoff/daptwostep/spec/values.csv")
     parser.add_argument("--run", required=True, help="how the run is named in the table's heading")
     parser.add_argument("--out", default="doc/results.md")
+    parser.add_argument("--runs", help="the run's spec folder, for the bench times")
     args = parser.parse_args(argv)
 
     rows = read_rows(args.values, ["signoff/daptwostep.limits.toml", "signoff/daptwostep.toml"])
@@ -81,6 +122,16 @@ def main(argv=None):
     for record, spec in rows:
         lines.append(f"| {record['row']} | {limit(spec)} | {record['where']} | {record['value']} | "
                      f"{record['unit']} | {source(spec['figure'], record['netlist'])} |")
+    if args.runs:
+        lines += [
+            "",
+            "## Run times",
+            "",
+            "Wall minutes of each bench run in the same run, from its command file to the last",
+            "write of its log, with up to eight runs side by side on 8 cores. Samples of a mismatch",
+            "row are added up.",
+            "",
+        ] + time_lines(run_minutes(args.runs))
     Path(args.out).write_text("\n".join(lines) + "\n")
     return 0
 

@@ -91,13 +91,16 @@ decision time are the worse of the corner's supply and 1.08 V.
 | comparator decision (ns) | 16.2 | 25.3 | 17.0 | 23.9 |
 | comparator offset, 3 sigma at 1.0 V (mV, 30 seeds) | 6.88 | | | |
 | drv settling (ns), leakage (nA) | 28.4, 10.9 | 45.6, 0.00065 | 30.7, 9.85 | 61.9, 0.00067 |
-| bootswitch droop (LSB), HD3 (dBc) | 0.310, -61.53 | 0.179, -84.81 | 0.243, -62.24 | not run |
+| bootswitch droop (LSB), HD3 (dBc) | 0.050, -73.43 | 0.146, -83.86 | 0.040, -70.64 | no result |
 
-The bootswitch figures in this table come from an earlier revision of its bench, before
-the group's leakage share was taken out of the droop and before the record lifted the
-lower side on cycle 4, so both read worse than the present bench would give. They were
-not run again, and the bootswitch at slow with bcs passives was not run at all, so
-these cases stay listed in signoff/pending.
+The bootswitch figures at slow with 1.32 V and at fast with wcs passives come from the
+present bench. The fast figure at 1.08 V comes from a variant whose lift had 5 ns edges
+and ended 40 ns before each conversion ended; the present bench stopped there with a
+timestep too small. That variant in turn stopped the same way at all three corners in
+a full run (2026-12-25, `.ci/run` in a clean clone), so the bench was put back. At fast
+with wcs passives HD3 misses -72 dBc as it does at fast. At slow with bcs passives the
+bench stopped with a timestep too small on its vcm node, at 50.8 us and at 130.8 us in
+two variants, so it gave no figure. These cases stay listed in signoff/pending.
 
 ## Driver leakage into the reference energy at fast
 
@@ -131,7 +134,9 @@ resistors in many parallel branches. The bench lumps each side's units into two 
 capacitors of the same area and edge (238 units to the bottom plates, 18 on the group
 net). The long record also stopped with 'timestep too small' a few ns after some
 sampling edges. A 10 ns step limit, 10 pF on the bench's vcm behind its 100 ohm and
-short cases that stop after their conversions let it complete. The cause was not found.
+short cases that stop after their conversions let it complete at the three corners. The
+cause was not found, and it still stops at some crossings and after small changes of
+the deck (see Crossings with the attenuation group).
 
 ## Group driver leakage in the droop cases
 
@@ -187,3 +192,34 @@ In a d_cosim pin list the first node is the top bit of the port. The first macro
 netlist listed the control's outputs from bit 0 up, which was caught by reading the
 generated model headers before the first whole-converter run. The generator now lists
 them from the top bit down, and the control's smoke deck checks the mapping.
+
+## Whole-converter run time
+
+One tran run took about 19 minutes on one core before this round, and with the
+attenuation group, the step test and the warm-up conversion it took 22 to 25 minutes
+with eight runs side by side. The aim is under 10 minutes on one core. Profiles of the
+warm-up and one held conversion at typical (`rusage all` in copies of the deck,
+schematic, 2026-12-25, with other runs on the machine) showed that 87% of the time is
+spent loading the PSP device models, so the only levers are fewer time points and
+fewer Newton iterations. Attempts, on warm-up plus one conversion:
+
+| Setting | Time points | Analysis time | Codes | Charges against the first row |
+|---|---|---|---|---|
+| reltol 1e-4, gear, step limit 2 ns, Sparse solver | 19963 | 384 s | same | reference |
+| the same with KLU | 19945 | 377 s | same | vcm +0.9% |
+| KLU, reltol 1e-3, step limit 10 ns | 7920 | 178 s | same | vref -7%, vcm +1.6%, vdd -1.2% |
+| KLU, reltol 1e-3, step limit 20 ns | 7479 | 173 s | same | vref -9%, vcm +1.4% |
+| KLU, reltol 2e-4, vntol 1e-5, abstol 1e-10 | 12684 | 233 s | same | vref -3%, vcm +0.9% |
+| KLU, reltol 1e-3, trapezoidal | 6457 | 173 s | same | vref +14% against gear |
+| KLU, reltol 1e-3, trtol 7 for the d_cosim devices | 4130 | 111 s | one bit differs | vdd x3.2 |
+| KLU, reltol 1e-4, trtol 7 for the d_cosim devices | 9668 | 229 s | same | within 1% |
+| without the eleven pin loads | 8652 | 215 s | same | same |
+
+ngspice sets trtol to 1 for the whole circuit once it holds XSPICE devices, which is why
+the time points are so dense. The last setting but one (reltol 1e-4 with trtol 7) kept
+the charges best, but its first time step failed at fast. The deck uses KLU, reltol
+1e-3 and a 10 ns step limit, which gave the same codes as the reference at all three
+corners and took 12.0 to 13.3 minutes a run with other runs on the machine. The
+reference energy, a stretch figure, moves by about 1.5% with it. The aim of 10 minutes
+is not met. The remaining levers are the driver's interlock logic (26 of its 30
+transistors, 19 drivers) and the kit cells between the control and the array.
