@@ -10,8 +10,8 @@ An attenuation group of 18 units on each side samples on its own input and goes 
 ground after the sample, so the sample shrinks by the same kind of ratio as every DAC
 move and the whole input range converts. The transfer has a gain of about 0.96: plus and
 minus 1.0 V give codes 1002 and 21 at every corner, and the steps at 768, 512 and 256
-sit near +522, 0 and -522 mV (tran at typical, slow and fast, schematic, `signoff sim
-signoff/daptwostep.toml tran --corner C`, 2026-12-25).
+sit near +522, 0 and -522 mV (tran bench of the full signoff run of commit 563e5c7,
+schematic, 2026-12-25).
 
 ## Operation
 
@@ -46,18 +46,19 @@ moves of the bare sequence, as the reference paper gives for its first part, and
 CVref^2 for the reset, 42.42 CVref^2 in all with ideal capacitors. The conventional
 scheme needs 1363.33 CVref^2 with 2048 units against 512 here. With the attenuation
 groups, 2.9% top-plate and 1% bottom-plate parasitic the model gives 46.22 CVref^2. The
-groups draw from the inputs and ground only. The whole-converter runs of 2026-12-25
-measured 48.8, 47.5 and 71.3 CVref^2 at typical, slow and fast over the eight held
-inputs after one warm-up conversion (`signoff sim signoff/daptwostep.toml tran --corner
-C`, schematic), the last one raised by driver leakage from vcm. The reset cost is the
+groups draw from the inputs and ground only. The tran bench of the full signoff run of
+commit 563e5c7 measured 48.8, 47.5 and 71.3 CVref^2 at typical, slow and fast over the
+eight held inputs after one warm-up conversion (schematic), the last one raised by
+driver leakage from vcm. The reset cost is the
 reason the reference-energy row (15 CVref^2, stretch) is not met (doc/failures.md).
 
 ![Reference energy by phase, golden model](energy_by_phase.png)
 
-The behavioural model with parameters from the block runs at typical gives 59.8 dB SNDR
-for a -1 dBFS tone near Nyquist, the worst of 30 comparator mismatch samples, and a DNL
-of 0.148 LSB at the 95th percentile and 0.175 LSB worst over 150 capacitor seeds
-(`signoff sim signoff/daptwostep.toml model --corner typical`, 2026-12-25). The plots
+The behavioural model with parameters from the block runs at each corner gives 59.80,
+59.56 and 58.98 dB SNDR at typical, slow and fast for a -1 dBFS tone near Nyquist, the
+worst of 30 comparator mismatch samples, and a DNL of 0.148, 0.243 and 0.145 LSB at the
+95th percentile and 0.175, 0.291 and 0.179 LSB worst over 150 capacitor seeds (model
+bench in the full signoff run of commit 563e5c7, 2026-12-25). The plots
 are drawn by scripts/plots.py (it needs matplotlib): the energy by phase from the golden
 model with the groups and the schematic's parasitics, and the spectrum from the
 behavioural model with its default parameters and seed 1, which gives 59.0 dB.
@@ -67,11 +68,10 @@ behavioural model with its default parameters and seed 1, which gives 59.0 dB.
 ## Figures
 
 doc/results.md lists every row of the specification with its corner, value and source
-from the last full signoff run. The README table names the single-corner runs used
-while designing.
+from the last full signoff run, and the run time of each bench.
 
 ## Area
 
-The array needs 18 by 34 unit sites, about 55 um by 102 um at a 3.0 um pitch, which is an
-estimate until the array is drawn. The control took a core of 120 um by 120 um at 57%
+The array needs 18 by 34 unit sites, about 76 um by 143 um at the kit cell's 4.2 um
+pitch, which is an estimate until the array is drawn. The control took a core of 120 um by 120 um at 57%
 utilisation in the stock flow. Area is reported only.
