@@ -70,8 +70,10 @@ the same corner. doc/results.md lists every row of that run and each bench's run
 The reference-energy row is a stretch row and is not met: the reset alone costs about
 31 CVref^2 (doc/failures.md), and at fast the drivers' leakage from vcm adds more. The
 held-sample HD3 at fast misses the project's -72 dBc by 2 dB, which is 0.14 mV at
--1 dBFS. The same run took about 50 minutes on 8 cores and about 4 CPU hours, against
-an aim of 30 minutes and 2 CPU hours (doc/failures.md, "Whole-converter run time").
+-1 dBFS. The same run took 60.9 minutes on 8 cores and 4.0 CPU hours (239 minutes of
+user time), against an aim of 30 minutes and 2 CPU hours. The planted faults took 28 of
+those minutes, most of it the model bench rerun at each corner for the unbalanced top
+wiring (doc/failures.md, "Whole-converter run time").
 
 ## Use
 
@@ -119,7 +121,7 @@ the behavioural model on a 2,048-point coherent sine.
 | `make energy` | golden model of the switching sequence | seconds |
 | `make agree` | model against the eight-input transistor run, one corner | about 15 minutes |
 | `make sndr` | behavioural model, nominal parameters | seconds |
-| `make check` | tests and every signoff configuration | 37 to 45 minutes on 8 cores |
+| `make check` | tests and every signoff configuration | about 61 minutes on 8 cores, 4 CPU hours |
 
 ## Pins
 
