@@ -223,3 +223,13 @@ corners and took 12.0 to 13.3 minutes a run with other runs on the machine. The
 reference energy, a stretch figure, moves by about 1.5% with it. The aim of 10 minutes
 is not met. The remaining levers are the driver's interlock logic (26 of its 30
 transistors, 19 drivers) and the kit cells between the control and the array.
+
+The full run of commit 563e5c7 (`.ci/run` in a clean clone, 2026-12-25) took 60.9
+minutes on 8 cores and 239 minutes of CPU time, which ended SIGNOFF OPEN with exit 0.
+The specification's rows took 32 minutes, set by agree (19 to 21 minutes a corner, one
+tran run plus the model's block runs) and tran (13 to 14 minutes), and the planted
+faults 28 minutes, mostly the model bench rerun at three corners for the unbalanced top
+wiring (14 minutes each, 30 mismatch runs of the offset deck and the bootswitch deck
+among them). On a machine of 2 cores that CPU time alone is about two hours, which is
+CI's limit, so the model bench and the whole-converter decks are the next things to
+make shorter. The aims of 30 minutes on 8 cores and 2 CPU hours are not met.
