@@ -3,7 +3,8 @@
 .include $ROOT/benches/macro.inc
 
 * KLU, a relative tolerance of 1e-3 and a 10 ns step limit halve the run time with the
-* same codes and charges within 2% (doc/results.md). Keeping 1e-4 with trtol 7 for the
+* same codes; the vref charge moves by 7% and the reference energy by about 1.5%
+* (doc/failures.md, "Whole-converter run time"). Keeping 1e-4 with trtol 7 for the
 * d_cosim devices was as fast, but failed its first step at fast.
 .option klu reltol=1e-3
 

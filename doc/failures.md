@@ -218,8 +218,8 @@ fewer Newton iterations. Attempts, on warm-up plus one conversion:
 ngspice sets trtol to 1 for the whole circuit once it holds XSPICE devices, which is why
 the time points are so dense. The last setting but one (reltol 1e-4 with trtol 7) kept
 the charges best, but its first time step failed at fast. The deck uses KLU, reltol
-1e-3 and a 10 ns step limit, which gave the same codes as the reference at all three
-corners and took 12.0 to 13.3 minutes a run with other runs on the machine. The
+1e-3 and a 10 ns step limit, which gave the same codes as the reference setting in the
+profile at typical, met the static-code rows at all three corners, and took 12.0 to 13.3 minutes a run with other runs on the machine. The
 reference energy, a stretch figure, moves by about 1.5% with it. The aim of 10 minutes
 is not met. The remaining levers are the driver's interlock logic (26 of its 30
 transistors, 19 drivers) and the kit cells between the control and the array.
