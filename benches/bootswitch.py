@@ -212,7 +212,11 @@ def largest_voltage(devices, cases, terminals=None):
 
 
 def main(argv):
-    folder = argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_DIR")
+    """bootswitch.py [--record] [FOLDER]: --record reads the sine record alone (sampling.sp)."""
+    args = argv[1:]
+    record_only = "--record" in args
+    args = [arg for arg in args if arg != "--record"]
+    folder = args[0] if args else os.environ.get("SIGNOFF_DIR")
     if not folder:
         print("bootswitch: no run folder (SIGNOFF_DIR)", file=sys.stderr)
         return 2
@@ -225,10 +229,11 @@ def main(argv):
             "hd3_diff_dbc": hd3_dbc(record["held_p"] - record["held_n"]),
         }
         coefficients, residual = sampling_fit(vcm, record, read_share(folder / "share"))
-        devices = read_devices([folder / "cells.spice", os.environ.get("SIGNOFF_NETLIST")])
-        cases = read_pairs(folder / "pairs")
-        worst = largest_voltage(devices, cases)
-        worst_channel = largest_voltage(devices, cases, GATE_CHANNEL)
+        if not record_only:
+            devices = read_devices([folder / "cells.spice", os.environ.get("SIGNOFF_NETLIST")])
+            cases = read_pairs(folder / "pairs")
+            worst = largest_voltage(devices, cases)
+            worst_channel = largest_voltage(devices, cases, GATE_CHANNEL)
     except BenchInputError as error:
         print(f"bootswitch: {error}", file=sys.stderr)
         return 1
@@ -239,6 +244,8 @@ def main(argv):
     for order, value in enumerate(coefficients):
         print(f"sample_k{order} = {value:.6e}")
     print(f"sample_fit_rms_uv = {residual * 1e6:.2f}")
+    if record_only:
+        return 0
     volts, name, first, second, case = worst
     print(f"largest device voltage: {name} {first}-{second} in case {case}")
     print(f"vmax_v = {volts:.4f}")

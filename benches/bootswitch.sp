@@ -1,75 +1,19 @@
 * bootswitch: Ron, tracking, droop in hold, start from an empty bootstrap cap, sample and hold near Nyquist
 
-.param tclk = 416.667n
-.param tconv = {12*tclk}
-.param amp = 0.446
-.param fin = {31/(64*tconv)}
-
-* Conversion k starts at (k - 1) tconv. The group's driver parks grp at ground in the
-* first half of cycle 1 and from cycle 3 on, smp is high in the first half of cycle 2
-* and hold from cycle 4 to the end. Conversion 1 charges the bootstrap caps and
-* conversion 2 holds the droop cases. The group case samples its ramp in conversions
-* 2 to 12 and the sine record takes one sample in each of conversions 2 to 65.
-
-* supplies, vcm for the clamps and vcm for the bottom plates apart
-vdd vdd 0 {vdd}
-vss vss 0 0
-vcms vcms 0 {vcm}
-rcm vcms vcm 100
-vcmbs vcmbs 0 {vcm}
-rcmb vcmbs vcmb 100
-vrefs vrefs 0 {vref}
-rref vrefs vref 100
-
-* vcm decoupled at the cells, 1 ns behind its 100 ohm
-xdcm vcm vss cparasitic C=10p
-
-* wiring of the reference nets to the cells
-xwcmb vcmb vss cparasitic C=100f
-xwref vref vss cparasitic C=100f
-
-* controls through 50 ohm into kit buffers
-.subckt ctl out in vdd vss
-r1 in a 50
-xb out a vdd vss sg13g2_buf_2
-.ends
-vsmp smp_s 0 pulse(0 {vdd} {tclk} 1n 1n {tclk/2-1n} {tconv})
-vhold hold_s 0 pulse({vdd} 0 0 1n 1n {3*tclk-1n} {tconv})
-vgnd gnd_s 0 pulse({vdd} 0 {tclk/2} 1n 1n {1.5*tclk-1n} {tconv})
+* The supplies, controls, loads and the sine record (P and N sides) are in sampling.inc,
+* with the record's run. Conversion 2 holds the droop cases and the group case samples
+* its ramp in conversions 2 to 12.
+.include $ROOT/benches/sampling.inc
 
 * The short cases stop after their conversions and rest in hold, with grp parked.
 * Fewer edges over the long record keep ngspice clear of the timestep failures
-* described at .tran.
+* described at .tran in sampling.inc.
 vsmp2 smp2_s 0 pulse(0 {vdd} {tclk} 1n 1n {tclk/2-1n} {tconv} 2)
 vhold2 hold2_s 0 pulse({vdd} 0 0 1n 1n {3*tclk-1n} {tconv} 2)
 vgnd2 gnd2_s 0 pulse({vdd} 0 {tclk/2} 1n 1n {1.5*tclk-1n} {tconv} 2)
 vsmp12 smp12_s 0 pulse(0 {vdd} {tclk} 1n 1n {tclk/2-1n} {tconv} 12)
 vhold12 hold12_s 0 pulse({vdd} 0 0 1n 1n {3*tclk-1n} {tconv} 12)
 vgnd12 gnd12_s 0 pulse({vdd} 0 {tclk/2} 1n 1n {1.5*tclk-1n} {tconv} 12)
-
-* One side of the array as load: 238 units to the bottom plates and 18 on grp, in
-* kit MIM capacitors of the same area and edge, with the array's wire loads. We lump
-* the units because with the 256-unit array cell as load the held tops drifted by
-* about 0.1 mV/us while the bootswitch drew 3 pA, a numerical effect of the units'
-* series resistors that a few lumped capacitors do not show.
-.subckt side top bot grp vss
-xmain top bot cap_cmim w=37.786e-6 l=37.786e-6
-xgroup top grp cap_cmim w=10.353e-6 l=10.353e-6
-xwtop top vss cparasitic C=23f
-xwbot bot vss cparasitic C=21.5f
-xwgrp grp vss cparasitic C=1.6f
-.ends
-
-* One bootswitch per case, each with its own buffers, supply meter and group driver.
-* The node order of every case is the same, because the post script reads the
-* largest voltage between nodes by position.
-.subckt case vin top grp smp_s hold_s gnd_s vcm vdd vref vss
-xs smp smp_s vdd vss ctl
-xh hold hold_s vdd vss ctl
-xg sel_gnd gnd_s vdd vss ctl
-xd vss vss sel_gnd grp vref vcm vdd vss drv
-xsw vin top grp smp hold vcm vdd vss bootswitch
-.ends
 
 * ready (r): empty bootstrap cap, one cycle low, then a 1.0 V input
 * settle (s): same input step in conversion 2 with the cap charged
@@ -116,25 +60,6 @@ xg ving topg grpg smp12_s hold12_s gnd12_s vcm vddg vref vss case
 xlc topc botc grpc vss side
 xlg topg vcmb grpg vss side
 
-* sample and hold of a -1 dBFS sine, 31 periods in 64 samples, P and N sides
-vinp vinp_s 0 sin({vcm} {amp} {fin})
-rinp vinp_s vinp 50
-vddp vddp vdd 0
-xp vinp topp grpp smp_s hold_s gnd_s vcm vddp vref vss case
-vinn vinn_s 0 sin({vcm} {-amp} {fin})
-rinn vinn_s vinn 50
-vddn vddn vdd 0
-xn vinn topn grpn smp_s hold_s gnd_s vcm vddn vref vss case
-* The lower side's bottom plates rise by vcm on cycle 4 of each sample, as in the
-* converter, so a low sample is not left near ground against the clamped midpoint.
-vlift lift 0 pulse(0 1 {3*tclk} 1n 1n {9*tclk-2n} {tconv})
-blp botp_s 0 v = {vcm} + {vcm}*v(lift)*u(-sin(2*pi*{fin}*(floor(time/{tconv})*{tconv} + 1.5*{tclk})))
-blnb botn_s 0 v = {vcm} + {vcm}*v(lift)*u(sin(2*pi*{fin}*(floor(time/{tconv})*{tconv} + 1.5*{tclk})))
-rbp botp_s botp 50
-rbn botn_s botn 50
-xlp topp botp grpp vss side
-xln topn botn grpn vss side
-
 * Ron (o): smp held high while vin ramps at 0.5 V/us, top and grp held 10 mV above vin
 vsmpo smpo_s 0 pwl(0 0 {tclk} 0 {tclk+1n} {vdd} 3.8u {vdd} 3.801u 0)
 vholdo holdo_s 0 pwl(0 0 3.9u 0 3.901u {vdd})
@@ -152,28 +77,23 @@ xo vino topo grpo smpo_s holdo_s gndo_s vcm vddo vref vss case
 
 .ic v(xr.xsw.boost)=0 v(xr.xsw.base)=0 v(xr.xsw.gate)=0 v(topr)=0 v(grpr)=0
 
-* With a largest step of 20 ns ngspice stopped with a timestep too small a few ns
-* after some sampling edges, at a different edge for every small change of the deck.
-.tran 0.5n 325.5u 0 10n
-.save i(vdds) v(vcms) v(vcmb)
+.save i(vdds) v(vcmb)
 .save v(vinr) v(topr) v(grpr) v(xr.xsw.gate) v(xr.xsw.mid) v(xr.xsw.boost) v(xr.xsw.base) v(xr.xsw.turn) v(xr.xsw.clamp) v(xr.xsw.smpb) v(xr.smp) v(xr.hold) v(vddr) v(vcm) v(vss)
 .save v(vins) v(tops) v(grps) v(xs.xsw.gate) v(xs.xsw.mid) v(xs.xsw.boost) v(xs.xsw.base) v(xs.xsw.turn) v(xs.xsw.clamp) v(xs.xsw.smpb) v(xs.smp) v(xs.hold) v(vdds)
 .save v(vina) v(topa) v(grpa) v(xa.xsw.gate) v(xa.xsw.mid) v(xa.xsw.boost) v(xa.xsw.base) v(xa.xsw.turn) v(xa.xsw.clamp) v(xa.xsw.smpb) v(xa.smp) v(xa.hold) v(vdda)
 .save v(vinb) v(topb) v(grpb) v(xb.xsw.gate) v(xb.xsw.mid) v(xb.xsw.boost) v(xb.xsw.base) v(xb.xsw.turn) v(xb.xsw.clamp) v(xb.xsw.smpb) v(xb.smp) v(xb.hold) v(vddb)
 .save v(vinc) v(topc) v(grpc) v(xc.xsw.gate) v(xc.xsw.mid) v(xc.xsw.boost) v(xc.xsw.base) v(xc.xsw.turn) v(xc.xsw.clamp) v(xc.xsw.smpb) v(xc.smp) v(xc.hold) v(vddc)
 .save v(ving) v(topg) v(grpg) v(xg.xsw.gate) v(xg.xsw.mid) v(xg.xsw.boost) v(xg.xsw.base) v(xg.xsw.turn) v(xg.xsw.clamp) v(xg.xsw.smpb) v(xg.smp) v(xg.hold) v(vddg)
-.save v(vinp) v(topp) v(grpp) v(xp.xsw.gate) v(xp.xsw.mid) v(xp.xsw.boost) v(xp.xsw.base) v(xp.xsw.turn) v(xp.xsw.clamp) v(xp.xsw.smpb) v(xp.smp) v(xp.hold) v(vddp)
-.save v(vinn) v(topn) v(grpn) v(xn.xsw.gate) v(xn.xsw.mid) v(xn.xsw.boost) v(xn.xsw.base) v(xn.xsw.turn) v(xn.xsw.clamp) v(xn.xsw.smpb) v(xn.smp) v(xn.hold) v(vddn)
 .save v(vino) v(topo) v(grpo) v(xo.xsw.gate) v(xo.xsw.mid) v(xo.xsw.boost) v(xo.xsw.base) v(xo.xsw.turn) v(xo.xsw.clamp) v(xo.xsw.smpb) v(xo.smp) v(xo.hold) v(vddo)
-.save i(vitop) i(vigrp) v(vinp_s) v(vinn_s)
+.save i(vitop) i(vigrp)
 
 .control
-run
+* runs after the record's block in sampling.inc, which holds 'run'
 let bad = 0
 let lsb = 1.953m
 let tclk = 416.667n
 let tconv = 12 * tclk
-let vcm_level = v(vcms)[0]
+let vcm_level = v(vcm)[0]
 
 * Ron over vin 0 to 1.0 V, from the pins, for the top path and the group's switch
 let ron = abs((v(topo) - v(vino)) / i(vitop))
@@ -285,8 +205,7 @@ if rb2 < -1 | rb3 < -1 | gb2 < -1 | gb3 < -1 | abs(gb3 - gb2) < 0.5
   let bad = bad + 1
 else
   let share = (rb3 - rb2) / (gb3 - gb2)
-  echo group share of the top: $&share
-  echo "share $&share" > share
+  echo group share of the top in case b: $&share
 end
 foreach case a b c
   let v1 = -9
@@ -359,31 +278,6 @@ while k < 12
 end
 if grp_err_mv >= 0
   echo grp_err_mv = $&grp_err_mv
-end
-
-* Held record for the post script: vin at each sampling edge, and the top in hold
-* just before the next conversion's smp rises. vin is read at the source because
-* the switch kicks its pin through the 50 ohm at that very edge.
-echo "vcm $&vcm_level" > samples
-echo "index vin_p held_p vin_n held_n" >> samples
-let k = 1
-while k < 65
-  let tk = k * tconv + 1.5 * tclk + 0.5n
-  let th = (k + 1) * tconv + tclk - 2n
-  let ip = -9
-  let hp = -9
-  let vn = -9
-  let hn = -9
-  meas tran ip find v(vinp_s) at=$&tk
-  meas tran hp find v(topp) at=$&th
-  meas tran vn find v(vinn_s) at=$&tk
-  meas tran hn find v(topn) at=$&th
-  if ip < -1 | hp < -1 | vn < -1 | hn < -1
-    let bad = bad + 1
-  else
-    echo "$&k $&ip $&hp $&vn $&hn" >> samples
-  end
-  let k = k + 1
 end
 
 * largest voltage between any two nodes of each bootswitch over the run

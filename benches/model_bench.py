@@ -31,7 +31,7 @@ BLOCKS_DECK = ROOT / "benches/model_blocks.sp"
 OFFSET_DECK = ROOT / "benches/comparator_offset.sp"
 NOISE_DECK = ROOT / "benches/comparator_noise.sp"
 NOISE_SCRIPT = ROOT / "benches/comparator_noise.py"
-BOOTSWITCH_DECK = ROOT / "benches/bootswitch.sp"
+SAMPLING_DECK = ROOT / "benches/sampling.sp"
 BOOTSWITCH_SCRIPT = ROOT / "benches/bootswitch.py"
 
 # top voltages at which model_blocks.sp measures the loads
@@ -250,13 +250,14 @@ def offsets(env, samples):
 
 
 def sampling_coefficients(env):
-    """k1, k2 and k3 of the held error from the bootswitch bench and its script at the corner."""
-    work = Path(env["SIGNOFF_DIR"]) / "bootswitch"
+    """k1, k2 and k3 of the held error from the bootswitch's sine record (the bootswitch
+    bench's own record, run alone) and its script at the corner."""
+    work = Path(env["SIGNOFF_DIR"]) / "sampling"
     if not BOOTSWITCH_SCRIPT.is_file():
         raise BenchError(f"no sampling-error script at {BOOTSWITCH_SCRIPT}")
-    run_deck(work, "run", deck_body(BOOTSWITCH_DECK), env)
-    result = subprocess.run([sys.executable, str(BOOTSWITCH_SCRIPT), str(work)], capture_output=True, text=True,
-                            env=dict(os.environ, SIGNOFF_DIR=str(work)))
+    run_deck(work, "run", deck_body(SAMPLING_DECK), env)
+    result = subprocess.run([sys.executable, str(BOOTSWITCH_SCRIPT), "--record", str(work)],
+                            capture_output=True, text=True, env=dict(os.environ, SIGNOFF_DIR=str(work)))
     (work / "script.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0:
         raise BenchError(f"{BOOTSWITCH_SCRIPT.name} failed: {result.stderr.strip()}")

@@ -247,3 +247,30 @@ def test_bad_share_fails(tmp_path, text):
     (tmp_path / "share").write_text(text)
     with pytest.raises(bench.BenchInputError):
         bench.read_share(tmp_path / "share")
+
+
+# the record alone (sampling.sp, run by the model bench)
+
+def test_record_mode_needs_no_pairs_or_cells(tmp_path, capsys, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
+    write_samples(tmp_path, {"k3": -2e-3}, {"k3": -2e-3})
+    (tmp_path / "share").write_text("share 0.07\n")
+    assert bench.main(["bootswitch.py", "--record", str(tmp_path)]) == 0
+    out = capsys.readouterr().out
+    assert "sample_k3 = " in out and "hd3_dbc = " in out
+    assert "vmax_v" not in out
+
+
+def test_full_mode_fails_without_pairs(tmp_path, capsys, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
+    write_samples(tmp_path, {}, {})
+    (tmp_path / "share").write_text("share 0.07\n")
+    shutil.copy(CASES / "bootswitch_cells.spice", tmp_path / "cells.spice")
+    assert bench.main(["bootswitch.py", str(tmp_path)]) == 1
+    assert "pairs" in capsys.readouterr().err
+
+
+def test_record_mode_still_needs_the_share(tmp_path, capsys):
+    write_samples(tmp_path, {}, {})
+    assert bench.main(["bootswitch.py", "--record", str(tmp_path)]) == 1
+    assert "share" in capsys.readouterr().err

@@ -13,18 +13,18 @@ C {ipin.sym} -200 -280 0 0 {name=p104 lab=hold}
 C {ipin.sym} -200 -250 0 0 {name=p105 lab=vcm}
 C {iopin.sym} -200 -220 0 0 {name=p106 lab=vdd}
 C {iopin.sym} -200 -190 0 0 {name=p107 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 100 0 0 {name=M1 l=0.13u w=3.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 100 0 0 {name=M1 l=0.13u w=4.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 70 0 0 {name=l1 lab=vin}
 C {lab_pin.sym} 180 100 0 0 {name=l2 lab=gate}
 C {lab_pin.sym} 220 130 0 0 {name=l3 lab=mid}
 C {lab_pin.sym} 220 100 0 0 {name=l4 lab=vss}
-T {3u/0.13u: Ron 1.1k at slow} 240 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 460 100 0 0 {name=M2 l=0.13u w=3.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {4.5u: carries most of the width, its charge goes to vin and mid} 240 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 460 100 0 0 {name=M2 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 480 70 0 0 {name=l5 lab=mid}
 C {lab_pin.sym} 440 100 0 0 {name=l6 lab=gate}
 C {lab_pin.sym} 480 130 0 0 {name=l7 lab=top}
 C {lab_pin.sym} 480 100 0 0 {name=l8 lab=vss}
-T {3u/0.13u, same as M1} 500 40 0 0 0.2 0.2 {}
+T {1.5u: its channel charge lands on top; 3u gave HD3 -72 dBc at fast} 500 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 720 100 0 0 {name=M3 l=1.0u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 740 70 0 0 {name=l9 lab=mid}
 C {lab_pin.sym} 700 100 0 0 {name=l10 lab=hold}

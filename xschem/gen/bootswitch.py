@@ -3,11 +3,13 @@
 
 from schematic import write
 
-p = dict(wsw=3.0, lsw=0.13, cb=9.0)
+p = dict(win=4.5, wtop=1.5, lsw=0.13, cb=9.0)
 N, P = "nmos", "pmos"
 dev = [
-    (N, "M1", (p["wsw"], p["lsw"]), dict(D="vin", G="gate", S="mid", B="vss"), "3u/0.13u: Ron 1.1k at slow"),
-    (N, "M2", (p["wsw"], p["lsw"]), dict(D="mid", G="gate", S="top", B="vss"), "3u/0.13u, same as M1"),
+    (N, "M1", (p["win"], p["lsw"]), dict(D="vin", G="gate", S="mid", B="vss"),
+     "4.5u: carries most of the width, its charge goes to vin and mid"),
+    (N, "M2", (p["wtop"], p["lsw"]), dict(D="mid", G="gate", S="top", B="vss"),
+     "1.5u: its channel charge lands on top; 3u gave HD3 -72 dBc at fast"),
     (N, "M3", (0.3, 1.0), dict(D="mid", G="hold", S="vcm", B="vss"), "1u long: lower Vth near vcm"),
     ("cmim", "C1", (p["cb"], p["cb"]), dict(c0="boost", c1="base"), "9x9 um, about 120 fF"),
     (P, "M4", (1.0, 0.13), dict(S="vdd", G="gate", D="boost", B="boost"), "recharges C1 in hold"),

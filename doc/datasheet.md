@@ -33,7 +33,7 @@ reset. The first conversion starts on the third rising clock edge after pd falls
 
 | Block | Design | Main sizes |
 |---|---|---|
-| bootswitch | bootstrapped NMOS T-switch, midpoint clamped to vcm from cycle 4, and the group's switch on the same gate | 3 um / 0.13 um switches, 0.5 um / 0.13 um group switch, 120 fF bootstrap MIM, 1 um clamp |
+| bootswitch | bootstrapped NMOS T-switch, midpoint clamped to vcm from cycle 4, and the group's switch on the same gate | 4.5 um / 0.13 um input-side and 1.5 um / 0.13 um top-side switches (the top-side one small for its channel charge, see doc/failures.md), 0.5 um / 0.13 um group switch, 120 fF bootstrap MIM, 1 um clamp |
 | dac_array | 512 cap_cmim units of 2.4 um square (9.0 fF), 100 dummies | P: pairs 64 to 1 with pl4 of 46, Crest of 2, group pa of 18; N: nm of 128, nl of 110, group na of 18 |
 | drv | PMOS to vref, NMOS plus PMOS to vcm, NMOS to ground, NAND3 interlock for break-before-make | vcm NMOS 2 um / 0.25 um |
 | comparator | double-tail dynamic comparator, NMOS input pair, and a second latch supply per side gated by the integrating node | pair 24 um / 0.7 um, 5 um square integration MIMs, 0.9 to 1.8 pJ a decision (comparator_speed at the corners and crossings, signoff sim, schematic) |

@@ -93,14 +93,19 @@ decision time are the worse of the corner's supply and 1.08 V.
 | drv settling (ns), leakage (nA) | 28.4, 10.9 | 45.6, 0.00065 | 30.7, 9.85 | 61.9, 0.00067 |
 | bootswitch droop (LSB), HD3 (dBc) | 0.050, -73.43 | 0.146, -83.86 | 0.040, -70.64 | no result |
 
-The bootswitch figures at slow with 1.32 V and at fast with wcs passives come from the
-present bench. The fast figure at 1.08 V comes from a variant whose lift had 5 ns edges
-and ended 40 ns before each conversion ended; the present bench stopped there with a
-timestep too small. That variant in turn stopped the same way at all three corners in
-a full run (2026-12-25, `.ci/run` in a clean clone), so the bench was put back. At fast
-with wcs passives HD3 misses -72 dBc as it does at fast. At slow with bcs passives the
-bench stopped with a timestep too small on its vcm node, at 50.8 us and at 130.8 us in
-two variants, so it gave no figure. These cases stay listed in signoff/pending.
+The bootswitch row above is from the bench before its switch was resized (see Held
+samples near Nyquist at fast). At fast with 1.08 V it came from a variant whose lift had
+5 ns edges, and at slow with bcs passives that bench stopped with a timestep too small
+on its vcm node. With M1 4.5 um and M2 1.5 um and the bench of "Bootswitch bench
+numerics" (`signoff sim ... bootswitch`, schematic, 2026-12-25):
+
+| Bootswitch | fast, 1.08 V | slow, 1.32 V | fast, wcs passives | slow, bcs passives |
+|---|---|---|---|---|
+| droop (LSB) | 0.025 | 0.073 | 0.018 | no result |
+| HD3 (dBc) | -84.48 | -87.31 | -77.87 | no result |
+
+At slow with bcs passives the bench stops with a timestep too small (node vref, 210.8
+us), so that case stays listed in signoff/pending.
 
 ## Driver leakage into the reference energy at fast
 
@@ -123,8 +128,34 @@ vcm on cycle 4, so its top is then near the clamp. Fix, in part: the record lift
 lower side's bottom plates by vcm on cycle 4 of each sample, as the control does. That
 gives -69.96 dBc at fast (2026-12-25, `signoff sim signoff/daptwostep.toml bootswitch
 --corner fast`, schematic), still 2 dB short, with a cubic term of -5.5e-3 per V^2 in
-the fit of the held error, and -80.8 dBc at typical. The row stays in signoff/pending.
-The distortion is 0.14 mV at -1 dBFS, under a tenth of an LSB.
+the fit of the held error, and -80.8 dBc at typical. The distortion is 0.14 mV at -1 dBFS,
+under a tenth of an LSB.
+
+Third attempt, in two steps, on the record alone (benches/sampling.sp, the same record
+the bootswitch bench runs, 2026-12-25, fast unless named, schematic):
+
+| Change | HD3 (dBc) | Cubic term (1/V^2) |
+|---|---|---|
+| record as before, held top read at the next conversion's cycle 1 | -69.96 | -5.5e-3 |
+| held top read at the last decision (end of cycle 12), lift step taken out | -71.72 | -4.4e-3 |
+| and M2 (the switch on the top) 5 um / 0.25 um, less leakage | -65.26 | -9.8e-3 |
+| and M2 2 um / 0.13 um | -75.01 | -2.9e-3 |
+| and M2 1.5 um / 0.13 um | -77.60 | -2.0e-3 |
+| and M2 1.5 um, M1 4.5 um / 0.13 um (kept) | -78.11 | -1.8e-3 |
+
+The read point: after cycle 12 the converter no longer uses the sample, but the record
+dropped the lower side's lift there and read the top a cycle later, so a low top sat
+against the clamped midpoint for 2.5 cycles instead of the converter's 1.5. Reading at
+the last decision, less the lift step measured across its edge on that sample, is what
+the comparator sees. It gained 1.8 dB, not enough. The fit of the held error with terms
+in the input's slope (a tracking delay of 1.3 to 1.9 ns) left 44 uV rms, and its static
+cubic term alone gave -73 dBc, so the distortion was static. A longer M2 made it worse
+in proportion to its gate area (W L), not better, so M2's channel charge, which lands on
+the top when the switch opens and follows the input through the body effect, was the
+cause and its leakage was not. M2 went to 1.5 um and M1 to 4.5 um: the series
+resistance rises by a third, the tracking delay to 1.8 ns, and M1's charge goes to vin
+and the midpoint. HD3 is now -78.1 / -86.6 / -94.8 dBc at fast / typical / slow on the
+record alone; the bootswitch bench's figures are in doc/results.md.
 
 ## Bootswitch bench load and step failures
 
@@ -134,9 +165,36 @@ resistors in many parallel branches. The bench lumps each side's units into two 
 capacitors of the same area and edge (238 units to the bottom plates, 18 on the group
 net). The long record also stopped with 'timestep too small' a few ns after some
 sampling edges. A 10 ns step limit, 10 pF on the bench's vcm behind its 100 ohm and
-short cases that stop after their conversions let it complete at the three corners. The
-cause was not found, and it still stops at some crossings and after small changes of
-the deck (see Crossings with the attenuation group).
+short cases that stop after their conversions let it complete at the three corners
+(see Bootswitch bench numerics).
+
+## Bootswitch bench numerics
+
+The sine record moved into benches/sampling.inc, so that the model bench can run it
+alone; the bootswitch deck includes it. Only the order of the deck's elements changed,
+and the whole deck then stopped with a timestep too small at fast (95.4 us, node vcm),
+and the record alone at slow (100.8 us, vcm). The stops come about 0.8 us or 0.6 us into a conversion, on a node that
+many cases share (vcm, vref, vcmb) or on a control net, and move with any change of
+options. Runs of the whole deck (2026-12-25, ngspice in batch on signoff's netlists):
+
+| Starting deck | Change | Case | Result |
+|---|---|---|---|
+| vcm behind 100 ohm and 10 pF | maxord=2 | fast | stops at the same time and node |
+| vcm behind 100 ohm and 10 pF | 1 Tohm shunt on every node (rshunt) | fast, slow | finishes at fast (droop 0.0512 LSB as before); stops at slow (95.8 us, vcm) |
+| the same with the shunt | trapezoidal integration | slow | stops at 160.8 us (vcm) |
+| the same with the shunt | gmin 1e-11 | slow | finishes |
+| the same with the shunt | vcm straight from its source | slow | finishes; then at the three corners and three crossings; stops at slow with bcs passives (210.8 us, vref) |
+| shunt, vcm from its source | gmin 1e-11 | slow, bcs passives | stops at 295.8 us (vcmb) |
+| shunt, vcm from its source | vntol 1e-5 | slow, bcs passives | stops at 55.8 us (vcmb) |
+| shunt, vcm from its source | vref through 1 mohm | slow, bcs passives | stops at 85.8 us (the P case's smp) |
+| shunt, vcm from its source | abstol 1e-10 | slow, bcs passives | finishes |
+| shunt, vcm from its source | abstol 1e-10 | every corner and crossing | stops at slow (10.8 us, vref), slow with 1.32 V (215.7 us) and fast with wcs passives (145.6 us, vcmb) |
+
+The bench keeps the shunt and vcm straight from its source, which run at the three
+corners and at three crossings; the clamps draw only leakage from vcm, so its source
+impedance bears on no figure, and the shunt adds under 0.002 LSB of droop. The cause
+was not found. At slow with bcs passives it still stops (node vref, 210.8 us), which
+stays in signoff/pending.
 
 ## Group driver leakage in the droop cases
 
@@ -233,3 +291,20 @@ wiring (14 minutes each, 30 mismatch runs of the offset deck and the bootswitch 
 among them). On a machine of 2 cores that CPU time alone is about two hours, which is
 CI's limit, so the model bench and the whole-converter decks are the next things to
 make shorter. The aims of 30 minutes on 8 cores and 2 CPU hours are not met.
+
+Cuts after that run, each on one corner (`signoff sim`, 2026-12-25, other runs on the
+machine):
+
+- The planted fault top_wiring_unbalanced is judged by row top_balance, the P/N ratio
+  of the step test, which it moves to -8.0% at each corner against 0.1%, instead of by
+  the model's SNDR: a balance run takes seconds, the model bench 14 minutes a corner.
+  The model's own test still shows the same slip taking its SNDR under 56 dB
+  (tests/test_adc.py).
+- The model and agree benches run the bootswitch's sine record alone
+  (benches/sampling.sp) for the sampling error, instead of the whole bootswitch deck:
+  72 to 87 s against about 7 minutes. The model bench at typical took 8.2 minutes (13.9
+  before) and agree 16.0 minutes (20.9 before), with the same figures (SNDR 59.8 dB,
+  DNL 0.175 LSB, agreement 0 LSB).
+- Left as they are: the wake bench converts five inputs, the last two of which are the
+  reference for the first three; the comparator offset deck bisects with eleven steps at
+  four common modes (about 10 s a sample, 30 samples a corner in the model bench).
