@@ -106,6 +106,7 @@ def main(argv=None):
     parser.add_argument("--run", required=True, help="how the run is named in the table's heading")
     parser.add_argument("--out", default="doc/results.md")
     parser.add_argument("--runs", help="the run's spec folder, for the bench times")
+    parser.add_argument("--note", default="", help="a sentence on the run, printed under the heading")
     args = parser.parse_args(argv)
 
     rows = read_rows(args.values, ["signoff/daptwostep.limits.toml", "signoff/daptwostep.toml"])
@@ -115,6 +116,7 @@ def main(argv=None):
         f"Written by scripts/results_table.py from the values of {args.run}. Do not edit.",
         "Each value is the one signoff judged at that corner. A row of 30 samples shows its",
         "statistic. No figure comes from an extracted layout yet.",
+        *([args.note] if args.note else []),
         "",
         "| Row | Limit | Corner | Value | Unit | Source |",
         "|---|---|---|---|---|---|",

@@ -34,10 +34,9 @@ and plus and minus 1.0 V convert with room to spare. The price is a gain of abou
 
 ## Results
 
-Every figure below comes from the full `signoff run` of commit 563e5c7 in a clean clone,
-as CI runs it (`.ci/run`, 2026-12-25), which ended SIGNOFF OPEN: every row is met except
-the held-sample HD3 at fast, which stands in signoff/pending, and the reference-energy
-stretch row. Transistor figures are from the xschem schematics with estimated wire
+Every figure below comes from the full `signoff run` of commit cb0c75e in a clean clone,
+as CI runs it (`.ci/run`, 2026-12-25), which ended SIGNOFF PASS: every row is met except
+the reference-energy stretch row. Transistor figures are from the xschem schematics with estimated wire
 loads; none is from an extracted layout, because the DAC array is not drawn yet. Model
 figures are from the Python model with parameters from block runs of the schematics at
 the same corner. doc/results.md lists every row of that run and each bench's run time.
@@ -45,21 +44,21 @@ the same corner. doc/results.md lists every row of that run and each bench's run
 | Figure | Limit | typical | slow | fast | Source |
 |---|---|---|---|---|---|
 | Valid codes of eight held inputs, both ends at plus and minus 1.0 V | 8 | 8 | 8 | 8 | tran, schematic |
-| Code error after offset and gain | 1.5 LSB typical, 3 LSB | 0.239 | 0.854 | 1.001 | tran, schematic |
-| Inputs placed at the steps, distance | 2 LSB (project) | 0.76 | 0.68 | 1.22 | tran, schematic |
-| Analog supply plus reference power | 15 uW at typical | 2.49 uW |  |  | tran, schematic |
-| Reference energy (stretch, unmet) | 15 CVref^2 | 48.8 | 47.5 | 71.3 | tran, schematic |
+| Code error after offset and gain | 1.5 LSB typical, 3 LSB | 0.134 | 0.385 | 1.350 | tran, schematic |
+| Inputs placed at the steps, distance | 2 LSB (project) | 0.66 | 0.66 | 1.15 | tran, schematic |
+| Analog supply plus reference power | 15 uW at typical | 2.51 uW |  |  | tran, schematic |
+| Reference energy (stretch, unmet) | 15 CVref^2 | 48.8 | 47.5 | 71.4 | tran, schematic |
 | Power-down current | 1 uA at fast |  |  | 0.509 uA | wake, schematic |
 | Conversions to a valid code after pd | 1 to 2 | 1 | 1 | 1 | wake, schematic |
 | Comparator noise (estimate from .noise, worse of the corner's supply and 1.08 V) | 0.5 mV | 0.189 | 0.174 | 0.281 | schematic |
 | Comparator decision at 0.5 LSB | 40 ns (project) | 21.3 | 25.3 | 16.2 | schematic |
-| P/N top-plate ratio mismatch | 0.1% (project) | -0.0000 | -0.0002 | 0.0000 | balance, schematic |
-| Held-sample HD3 near Nyquist | -72 dBc (project) | -80.8 | -93.0 | -70.0 | bootswitch, schematic |
-| Droop of a held top | 0.25 LSB (project) | 0.029 | 0.138 | 0.051 | bootswitch, schematic |
+| P/N top-plate ratio mismatch | 0.1% (project) | -0.0001 | -0.0000 | 0.0000 | balance, schematic |
+| Held-sample HD3 near Nyquist | -72 dBc (project) | -86.3 | -95.0 | -78.1 | bootswitch, schematic |
+| Droop of a held top | 0.25 LSB (project) | 0.014 | 0.064 | 0.024 | bootswitch, schematic |
 | Driver settling to the target level | 100 ns (project) | 36.4 | 61.9 | 30.7 | drv, schematic |
-| SNDR, -1 dBFS near Nyquist, worst of 30 offset samples | 56 dB | 59.80 | 59.56 | 58.98 | model |
+| SNDR, -1 dBFS near Nyquist, worst of 30 offset samples | 56 dB | 59.80 | 59.43 | 59.28 | model |
 | DNL, worst of 150 capacitor seeds (stretch) | 0.5 LSB | 0.175 | 0.291 | 0.179 | model |
-| Range beyond plus and minus 1.0 V | 0 LSB (project) | 21.0 | 20.9 | 19.9 | model |
+| Range beyond plus and minus 1.0 V | 0 LSB (project) | 21.2 | 21.1 | 19.8 | model |
 | Model against transistors, noise off | 1 LSB | 0 | 1 | 1 | model against schematic |
 | Comparator offset, 3 sigma of 30, at 0.47 / 0.5 / 0.75 / 1.0 V | 8 mV | 4.06 / 4.07 / 4.21 / 4.41 | | | schematic |
 | Logic bench failures, unknown outputs | 0, 0 | 0, 0 | | | Icarus |
@@ -69,11 +68,9 @@ the same corner. doc/results.md lists every row of that run and each bench's run
 
 The reference-energy row is a stretch row and is not met: the reset alone costs about
 31 CVref^2 (doc/failures.md), and at fast the drivers' leakage from vcm adds more. The
-held-sample HD3 at fast misses the project's -72 dBc by 2 dB, which is 0.14 mV at
--1 dBFS. The same run took 60.9 minutes on 8 cores and 4.0 CPU hours (239 minutes of
-user time), against an aim of 30 minutes and 2 CPU hours. The planted faults took 28 of
-those minutes, most of it the model bench rerun at each corner for the unbalanced top
-wiring (doc/failures.md, "Whole-converter run time").
+same run took 30.2 minutes on 8 cores and 2.9 CPU hours (174 minutes of user time)
+with other work on the machine, against an aim of 30 minutes and 2 CPU hours
+(doc/failures.md, "Whole-converter run time").
 
 ## Use
 
@@ -119,9 +116,9 @@ the behavioural model on a 2,048-point coherent sine.
 | `make tran` | whole converter, step test, a warm-up and eight conversions, one corner | about 13 minutes on one core beside other runs |
 | `make wake` | power-down, release, five conversions | about 7 minutes |
 | `make energy` | golden model of the switching sequence | seconds |
-| `make agree` | model against the eight-input transistor run, one corner | about 15 minutes |
+| `make agree` | model against the eight-input transistor run, one corner | about 16 minutes |
 | `make sndr` | behavioural model, nominal parameters | seconds |
-| `make check` | tests and every signoff configuration | about 61 minutes on 8 cores, 4 CPU hours |
+| `make check` | tests and every signoff configuration | about 30 minutes on 8 cores, 3 CPU hours |
 
 ## Pins
 

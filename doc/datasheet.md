@@ -9,8 +9,8 @@ the common mode or ground.
 An attenuation group of 18 units on each side samples on its own input and goes to
 ground after the sample, so the sample shrinks by the same kind of ratio as every DAC
 move and the whole input range converts. The transfer has a gain of about 0.96: plus and
-minus 1.0 V give codes 1002 and 21 at every corner, and the steps at 768, 512 and 256
-sit near +522, 0 and -522 mV (tran bench of the full signoff run of commit 563e5c7,
+minus 1.0 V give codes 1002 and 21 (22 at slow), and the steps at 768, 512 and 256
+sit near +522, 0 and -522 mV (tran bench of the full signoff run of commit cb0c75e,
 schematic, 2026-12-25).
 
 ## Operation
@@ -47,7 +47,7 @@ CVref^2 for the reset, 42.42 CVref^2 in all with ideal capacitors. The conventio
 scheme needs 1363.33 CVref^2 with 2048 units against 512 here. With the attenuation
 groups, 2.9% top-plate and 1% bottom-plate parasitic the model gives 46.22 CVref^2. The
 groups draw from the inputs and ground only. The tran bench of the full signoff run of
-commit 563e5c7 measured 48.8, 47.5 and 71.3 CVref^2 at typical, slow and fast over the
+commit cb0c75e measured 48.8, 47.5 and 71.4 CVref^2 at typical, slow and fast over the
 eight held inputs after one warm-up conversion (schematic), the last one raised by
 driver leakage from vcm. The reset cost is the
 reason the reference-energy row (15 CVref^2, stretch) is not met (doc/failures.md).
@@ -55,10 +55,10 @@ reason the reference-energy row (15 CVref^2, stretch) is not met (doc/failures.m
 ![Reference energy by phase, golden model](energy_by_phase.png)
 
 The behavioural model with parameters from the block runs at each corner gives 59.80,
-59.56 and 58.98 dB SNDR at typical, slow and fast for a -1 dBFS tone near Nyquist, the
+59.43 and 59.28 dB SNDR at typical, slow and fast for a -1 dBFS tone near Nyquist, the
 worst of 30 comparator mismatch samples, and a DNL of 0.148, 0.243 and 0.145 LSB at the
 95th percentile and 0.175, 0.291 and 0.179 LSB worst over 150 capacitor seeds (model
-bench in the full signoff run of commit 563e5c7, 2026-12-25). The plots
+bench in the full signoff run of commit cb0c75e, 2026-12-25). The plots
 are drawn by scripts/plots.py (it needs matplotlib): the energy by phase from the golden
 model with the groups and the schematic's parasitics, and the spectrum from the
 behavioural model with its default parameters and seed 1, which gives 59.0 dB.

@@ -308,3 +308,11 @@ machine):
 - Left as they are: the wake bench converts five inputs, the last two of which are the
   reference for the first three; the comparator offset deck bisects with eleven steps at
   four common modes (about 10 s a sample, 30 samples a corner in the model bench).
+
+The full run of commit cb0c75e with these cuts (`.ci/run` in a clean clone, 2026-12-25)
+ended SIGNOFF PASS in 30.2 minutes on 8 cores and 174 minutes of CPU time, with the
+specification's rows taking 28 minutes and the planted faults 50 s. Other work shared
+the machine during that run (layout runs and single-corner benches), so both are upper
+bounds. The rows are set by agree (16 to 17 minutes a corner) and tran (14 to 15). One
+tran run still takes 14 minutes on one core against the aim of 10, and the CPU time is
+still over the aim of 2 hours: on a machine of 2 cores CI would take about 90 minutes.

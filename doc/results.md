@@ -1,8 +1,9 @@
 # Results
 
-Written by scripts/results_table.py from the values of the full signoff run of commit 563e5c7 in a clean clone, as CI runs it (.ci/run, 2026-12-25). Do not edit.
+Written by scripts/results_table.py from the values of the full signoff run of commit cb0c75e in a clean clone, as CI runs it (.ci/run, 2026-12-25). Do not edit.
 Each value is the one signoff judged at that corner. A row of 30 samples shows its
 statistic. No figure comes from an extracted layout yet.
+Other work shared the machine during that run (layout runs and single-corner benches), so its times are upper bounds.
 
 | Row | Limit | Corner | Value | Unit | Source |
 |---|---|---|---|---|---|
@@ -10,15 +11,15 @@ statistic. No figure comes from an extracted layout yet.
 | function | at least 8 | typical | 8.0 |  | schematic |
 | function | at least 8 | slow | 8.0 |  | schematic |
 | function | at least 8 | fast | 8.0 |  | schematic |
-| static_codes_typical | at most 1.5 | typical | 0.239 | LSB | schematic |
-| static_codes | at most 3 | typical | 0.239 | LSB | schematic |
-| static_codes | at most 3 | slow | 0.854 | LSB | schematic |
-| static_codes | at most 3 | fast | 1.001 | LSB | schematic |
-| power_typical | at most 15 | typical | 2.4934 | uW | schematic |
-| reference_energy | at most 15, stretch | typical | 48.77 | CVref2 | schematic |
-| reference_energy | at most 15, stretch | slow | 47.51 | CVref2 | schematic |
-| reference_energy | at most 15, stretch | fast | 71.27 | CVref2 | schematic |
-| powerdown_current | at most 1 | fast | 0.509 | uA | schematic |
+| static_codes_typical | at most 1.5 | typical | 0.134 | LSB | schematic |
+| static_codes | at most 3 | typical | 0.134 | LSB | schematic |
+| static_codes | at most 3 | slow | 0.385 | LSB | schematic |
+| static_codes | at most 3 | fast | 1.35 | LSB | schematic |
+| power_typical | at most 15 | typical | 2.5099 | uW | schematic |
+| reference_energy | at most 15, stretch | typical | 48.76 | CVref2 | schematic |
+| reference_energy | at most 15, stretch | slow | 47.45 | CVref2 | schematic |
+| reference_energy | at most 15, stretch | fast | 71.39 | CVref2 | schematic |
+| powerdown_current | at most 1 | fast | 0.5091 | uA | schematic |
 | wake | at least 1 and at most 2 | typical | 1.0 |  | schematic |
 | wake | at least 1 and at most 2 | slow | 1.0 |  | schematic |
 | wake | at least 1 and at most 2 | fast | 1.0 |  | schematic |
@@ -28,8 +29,8 @@ statistic. No figure comes from an extracted layout yet.
 | comparator_offset | at least -8 and at most 8 (3sigma of 30) | typical, 3sigma of 30 samples | -4.208532117973776 | mV | schematic |
 | comparator_offset | at least -8 and at most 8 (3sigma of 30) | typical, 3sigma of 30 samples | 3.860876411307109 | mV | schematic |
 | sndr | at least 56 | typical | 59.8 | dB | model, parameters from schematic block runs |
-| sndr | at least 56 | slow | 59.56 | dB | model, parameters from schematic block runs |
-| sndr | at least 56 | fast | 58.98 | dB | model, parameters from schematic block runs |
+| sndr | at least 56 | slow | 59.43 | dB | model, parameters from schematic block runs |
+| sndr | at least 56 | fast | 59.28 | dB | model, parameters from schematic block runs |
 | model_agreement | at most 1 | typical | 0.0 | LSB | model against schematic |
 | model_agreement | at most 1 | slow | 1.0 | LSB | model against schematic |
 | model_agreement | at most 1 | fast | 1.0 | LSB | model against schematic |
@@ -52,30 +53,30 @@ statistic. No figure comes from an extracted layout yet.
 | comparator_offset_cm050 | at least -8 and at most 8 (3sigma of 30) | typical, 3sigma of 30 samples | 3.680983729923997 | mV | schematic |
 | comparator_offset_cm100 | at least -8 and at most 8 (3sigma of 30) | typical, 3sigma of 30 samples | -4.411953823813344 | mV | schematic |
 | comparator_offset_cm100 | at least -8 and at most 8 (3sigma of 30) | typical, 3sigma of 30 samples | 4.10726739048001 | mV | schematic |
-| top_balance | at least -0.1 and at most 0.1 | typical | -4.10083e-05 | % | schematic |
-| top_balance | at least -0.1 and at most 0.1 | slow | -0.000163836 | % | schematic |
-| top_balance | at least -0.1 and at most 0.1 | fast | 0.0 | % | schematic |
-| transition_placement | at most 2 | typical | 0.76 | LSB | schematic |
-| transition_placement | at most 2 | slow | 0.675 | LSB | schematic |
-| transition_placement | at most 2 | fast | 1.221 | LSB | schematic |
+| top_balance | at least -0.1 and at most 0.1 | typical | -0.000122949 | % | schematic |
+| top_balance | at least -0.1 and at most 0.1 | slow | -4.09376e-05 | % | schematic |
+| top_balance | at least -0.1 and at most 0.1 | fast | 2.22045e-14 | % | schematic |
+| transition_placement | at most 2 | typical | 0.656 | LSB | schematic |
+| transition_placement | at most 2 | slow | 0.663 | LSB | schematic |
+| transition_placement | at most 2 | fast | 1.146 | LSB | schematic |
 | comparator_decision | at most 40 | typical | 21.2927 | ns | schematic |
 | comparator_decision | at most 40 | slow | 25.3421 | ns | schematic |
 | comparator_decision | at most 40 | fast | 16.2141 | ns | schematic |
-| bootswitch_droop | at most 0.25 | typical | 0.0286576 | LSB | schematic |
-| bootswitch_droop | at most 0.25 | slow | 0.138209 | LSB | schematic |
-| bootswitch_droop | at most 0.25 | fast | 0.051191 | LSB | schematic |
-| sampling_hd3 | at most -72 | typical | -80.85 | dBc | schematic |
-| sampling_hd3 | at most -72 | slow | -93.0 | dBc | schematic |
-| sampling_hd3 | at most -72 | fast | -69.96 | dBc | schematic |
+| bootswitch_droop | at most 0.25 | typical | 0.0141477 | LSB | schematic |
+| bootswitch_droop | at most 0.25 | slow | 0.0638966 | LSB | schematic |
+| bootswitch_droop | at most 0.25 | fast | 0.023599 | LSB | schematic |
+| sampling_hd3 | at most -72 | typical | -86.31 | dBc | schematic |
+| sampling_hd3 | at most -72 | slow | -95.0 | dBc | schematic |
+| sampling_hd3 | at most -72 | fast | -78.09 | dBc | schematic |
 | driver_settling | at most 100 | typical | 36.354 | ns | schematic |
 | driver_settling | at most 100 | slow | 61.902 | ns | schematic |
 | driver_settling | at most 100 | fast | 30.664 | ns | schematic |
 | driver_leakage | at most 20 | typical | 0.165971 | nA | schematic |
 | driver_leakage | at most 20 | slow | 0.000671983 | nA | schematic |
 | driver_leakage | at most 20 | fast | 9.85236 | nA | schematic |
-| model_range | at least 0 | typical | 20.99 | LSB | model, parameters from schematic block runs |
-| model_range | at least 0 | slow | 20.87 | LSB | model, parameters from schematic block runs |
-| model_range | at least 0 | fast | 19.94 | LSB | model, parameters from schematic block runs |
+| model_range | at least 0 | typical | 21.16 | LSB | model, parameters from schematic block runs |
+| model_range | at least 0 | slow | 21.1 | LSB | model, parameters from schematic block runs |
+| model_range | at least 0 | fast | 19.78 | LSB | model, parameters from schematic block runs |
 
 ## Run times
 
@@ -85,15 +86,15 @@ row are added up.
 
 | Bench | fast | slow | typical |
 |---|---|---|---|
-| agree | 18.9 | 20.6 | 20.9 |
+| agree | 15.9 | 16.9 | 16.9 |
 | balance | 0.0 | 0.0 | 0.0 |
-| bootswitch | 6.6 | 7.0 | 6.9 |
-| comparator_noise | 0.1 | 0.1 | 0.1 |
-| comparator_offset |  |  | 5.7 |
-| comparator_speed | 0.4 | 0.3 | 0.4 |
-| drv | 0.4 | 0.4 | 0.4 |
-| flow | 1.2 | 1.3 | 1.3 |
+| bootswitch | 7.6 | 8.5 | 8.0 |
+| comparator_noise | 0.1 | 0.1 | 0.2 |
+| comparator_offset |  |  | 6.3 |
+| comparator_speed | 0.4 | 0.4 | 0.4 |
+| drv | 0.5 | 0.6 | 0.5 |
+| flow | 1.5 | 1.5 | 1.6 |
 | logic |  |  | 0.0 |
-| model | 13.6 | 13.9 | 13.9 |
-| tran | 13.0 | 13.6 | 14.0 |
-| wake | 7.1 | 7.3 | 7.1 |
+| model | 9.6 | 8.9 | 9.1 |
+| tran | 14.3 | 14.9 | 15.1 |
+| wake | 7.5 | 7.9 | 7.4 |
