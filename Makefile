@@ -15,10 +15,10 @@ XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc \
 	--tcl 'set top_is_subckt 1; set undo_type memory'
 VECTORS := build/model/ctrl_vectors.txt
 
-.PHONY: all netlists cosim vectors check test logic logic-selftest cosim-smoke \
+.PHONY: all netlists layout layout-png rules cosim vectors check test logic logic-selftest cosim-smoke \
 	energy tran wake agree sndr corner clean
 
-all: netlists spice/daptwostep.spice cosim vectors
+all: netlists layout spice/daptwostep.spice cosim vectors
 
 # schematics
 netlists: $(NETLISTS)
@@ -40,6 +40,28 @@ xschem/comparator.sch: xschem/gen/comparator.py xschem/gen/comparator_sizes.json
 
 spice/daptwostep.spice: spice/gen_daptwostep.py
 	$(PYTHON) $< > $@
+
+# DAC array layout; the GDS is a build product
+LAYOUT := build/gds/dac_array.gds
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+layout: $(LAYOUT)
+
+# Magic carries on past an error in the script, so its log is read as well.
+$(LAYOUT): layout/dac_array.tcl
+	@mkdir -p build/gds
+	@rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/gds/magic.log 2>&1 \
+	  || { cat build/gds/magic.log; exit 1; }
+	@! grep -q '^Error' build/gds/magic.log || { cat build/gds/magic.log; rm -f $@; exit 1; }
+	@test -s $@ || { cat build/gds/magic.log; echo "magic wrote no $@"; exit 1; }
+
+layout-png: $(LAYOUT)
+	$(PYTHON_EXE) scripts/layout_png.py
+
+# own checks of LU.b and the wide-line spaces on the drawn GDS
+rules: $(LAYOUT)
+	sh scripts/rules/figures.sh $(LAYOUT) dac_array
 
 # golden model
 vectors: $(VECTORS)
@@ -75,7 +97,7 @@ sndr:
 # tests, then every configuration
 test: all
 	$(PYTHON) -m pytest -q tests
-	$(MAKE) logic-selftest cosim-smoke
+	$(MAKE) logic-selftest cosim-smoke rules
 
 check: test
 	@echo "== open items (signoff/pending)"

@@ -8,9 +8,14 @@ vdd vdd 0 {vdd}
 * Every load below is ramped up by 50 mV in 1 us through its bias and back down.
 * The current taken on the way down is subtracted, which removes leakage into the
 * node (an off switch at 85 C leaks nA, as much as 70 fF of ramp current).
-xunit unit_top 0 cap_cmim w=2.4e-6 l=2.4e-6
-vunit unit_src 0 pwl(0 {bias-ramp/2} 1u {bias+ramp/2} 2u {bias-ramp/2})
-runit unit_src unit_top 50
+
+* unit: a copy of the array with its P bottom nets ramped and topp held at ground, so
+* the current into topp over 256 is one unit with its share of the wiring between plates
+xunit unit_top 0 unit_bot unit_bot unit_bot unit_bot unit_bot unit_bot unit_bot unit_bot
++ unit_bot unit_bot unit_bot unit_bot unit_bot unit_bot unit_bot unit_bot 0 0 0 0 dac_array
+vunitramp unit_src 0 pwl(0 {bias-ramp/2} 1u {bias+ramp/2} 2u {bias-ramp/2})
+runit unit_src unit_bot 50
+vunit unit_top 0 0
 
 * whole array, every bottom plate grounded, each top ramped by itself
 xdac topp topn 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 dac_array
@@ -74,6 +79,7 @@ foreach bias 0.00 0.25 0.50 0.75 1.00
     end
     let c_$source = (i_down - i_up)/(2*slope)
   end
+  let c_vunit = abs(c_vunit)/256
   if $bias = 0.50
     echo "unit_farad $&c_vunit" >> blocks.txt
     echo "array_p_farad $&c_vtopp" >> blocks.txt

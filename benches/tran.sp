@@ -22,9 +22,13 @@
 vinp inp_src 0 pwl(0 {vcm + vdw/2})
 vinn inn_src 0 pwl(0 {vcm - vdw/2})
 
-* drawn unit capacitor, measured at this corner
-xunit unit_top 0 cap_cmim w=2.4e-6 l=2.4e-6
-vunit unit_top 0 pwl(0 0 1u 1)
+* Drawn unit capacitor, from a copy of the array at this corner: every P bottom net on a
+* 1 V/us ramp with topp held at ground, so topp's current over 256 is one unit with its
+* share of the wiring between a unit's plates.
+xunit unit_top 0 unit_ramp unit_ramp unit_ramp unit_ramp unit_ramp unit_ramp unit_ramp
++ unit_ramp unit_ramp unit_ramp unit_ramp unit_ramp unit_ramp unit_ramp unit_ramp unit_ramp 0 0 0 0 dac_array
+vramp unit_ramp 0 pwl(0 0 1u 1)
+vunit unit_top 0 0
 
 .csparam start = {start}
 .csparam conv = {conv}
@@ -116,7 +120,7 @@ if (q_vref = 0) | (q_vcm = 0) | (q_vdd = 0) | (q_vddd = 0) | (i_unit = 0)
   echo "tran: a charge measure failed"
   quit 1
 end
-let unit = abs(i_unit)/1e6
+let unit = abs(i_unit)/1e6/256
 let qr = -q_vref
 let qc = -q_vcm
 let qd = -q_vdd

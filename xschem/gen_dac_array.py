@@ -1,11 +1,11 @@
 #!/usr/bin/env python3
-"""Types out xschem/dac_array.sch: 512 cap_cmim units, their groups and the dummy ring."""
+"""Types out xschem/dac_array.sch: 512 cap_cmim units, their groups and the dummies.
+
+The wiring comes from the extraction of layout/dac_array.tcl, so the schematic has none."""
 
 UNIT_UM = 2.4          # 8.64 fF of area plus 0.38 fF of edge, about 9.0 fF
 UNIT_FF = 1.5 * UNIT_UM ** 2 + 0.04 * 4 * UNIT_UM
-BOTTOM_SHARE = 0.01    # bottom-plate wiring per unit, estimate
-TOP_WIRING_FF = 23.0   # top-plate routing over a 16 x 32 block, estimate
-DUMMIES = 100          # ring around 16 x 32 units (18 x 34 sites)
+DUMMIES = 150          # ring of 104 around 17 x 33 sites, 46 in the row and column between the quadrants
 
 # Attenuation group of each side, split from a half that samples on ground: 13 units
 # for a top-plate parasitic of up to 5% of the side, 2 of margin, 3 for the
@@ -57,19 +57,6 @@ def main():
     for _ in range(DUMMIES):
         place("vss", "vss")
 
-    # estimated wire loads
-    y0 = (column // 64 + 2) * 120
-    loads = [(group, count * UNIT_FF * BOTTOM_SHARE) for group, count in P_GROUPS + N_GROUPS]
-    loads += [("topp", TOP_WIRING_FF), ("topn", TOP_WIRING_FF)]
-    for index, (net, femto) in enumerate(loads):
-        x = index * 80
-        out.append(f"C {{sg13g2_pr/cap_cpara.sym}} {x} {y0} 0 0 {{name=CW{index} model=cparasitic "
-                   f"C={femto:.3f}f spiceprefix=X}}")
-        out.append(label(x, y0 - 30, net, labels))
-        out.append(label(x, y0 + 30, "vss", labels + 1))
-        labels += 2
-    out.append(f"T {{wire loads: bottom plates {BOTTOM_SHARE:.0%} of their units, tops {TOP_WIRING_FF} fF}}"
-               f" 0 {y0 + 60} 0 0 0.3 0.3 {{}}")
     print("\n".join(out))
 
 
