@@ -190,12 +190,40 @@ def figure(text, name):
 # ---------------------------------------------------------------------------
 # block runs
 
-def top_loads(values):
-    """Unit capacitor and each top's parasitic in fF against its voltage, from model_blocks.sp."""
+P_NETS = ("pm4", "pm5", "pm6", "pm7", "pm8", "pm9", "pm10", "pl4", "pl5", "pl6", "pl7", "pl8", "pl9",
+          "pl10", "crest", "pa")
+N_NETS = ("nm", "nl", "na")
+
+
+def array_groups(values):
+    """Each bottom net's capacitance in fF onto its own top (group_ff) and onto the other
+    top (cross_ff), from the slot ramps of model_blocks.sp."""
+    group_ff, cross_ff = {}, {}
+    for nets, own, other in ((P_NETS, "p", "n"), (N_NETS, "n", "p")):
+        for net in nets:
+            group_ff[net] = values[f"group_{own}_farad_{net}"] * 1e15
+            cross_ff[net] = values[f"group_{other}_farad_{net}"] * 1e15
+            if group_ff[net] <= 0 or cross_ff[net] < 0:
+                raise BenchError(f"net {net} came out at {group_ff[net]} fF on its top and {cross_ff[net]} fF across")
+    return group_ff, cross_ff
+
+
+def top_loads(values, groups=None):
+    """Unit capacitor and each top's parasitic in fF against its voltage, from model_blocks.sp.
+
+    With the groups of array_groups, a top's wiring leaves out its own groups and the other
+    side's coupling onto it, which the model carries apart; without them, 256 units.
+    """
     unit = values["unit_farad"]
     if unit <= 0:
         raise BenchError(f"the unit capacitor came out at {unit} F")
-    wiring = {side: values[f"array_{side}_farad"] - UNITS_PER_SIDE * unit for side in ("p", "n")}
+    if groups is None:
+        wiring = {side: values[f"array_{side}_farad"] - UNITS_PER_SIDE * unit for side in ("p", "n")}
+    else:
+        group_ff, cross_ff = groups
+        held = {"p": sum(group_ff[n] for n in P_NETS) + sum(cross_ff[n] for n in N_NETS),
+                "n": sum(group_ff[n] for n in N_NETS) + sum(cross_ff[n] for n in P_NETS)}
+        wiring = {side: values[f"array_{side}_farad"] - held[side] * 1e-15 for side in ("p", "n")}
     for side, farad in wiring.items():
         if farad < 0:
             raise BenchError(f"the {side.upper()} array's wiring came out negative: {farad} F")
@@ -204,6 +232,8 @@ def top_loads(values):
         switch = values[f"switch_farad_at_{bias}"]
         for side in ("p", "n"):
             comparator = values[f"comparator_{side}_farad_at_{bias}"]
+            if groups is not None:
+                comparator -= abs(values[f"comparator_cross_farad_at_{bias}"])
             if comparator <= 0 or switch <= 0:
                 raise BenchError(f"a load at {bias} V came out at or below zero: comparator {comparator}, switch {switch}")
             tables[side][float(bias)] = (wiring[side] + comparator + switch) * 1e15
@@ -216,7 +246,21 @@ def blocks(env):
     names = ["unit_farad", "array_p_farad", "array_n_farad"]
     for bias in BIAS_VOLTS:
         names += [f"comparator_p_farad_at_{bias}", f"comparator_n_farad_at_{bias}", f"switch_farad_at_{bias}"]
-    return top_loads(read_values(work / "blocks.txt", names))
+    names += [f"group_{side}_farad_{net}" for net in P_NETS + N_NETS for side in ("p", "n")]
+    names += ["array_p_alone_farad"] + [f"comparator_cross_farad_at_{bias}" for bias in BIAS_VOLTS]
+    values = read_values(work / "blocks.txt", names)
+    groups = array_groups(values)
+    unit_ff, tables = top_loads(values, groups)
+    return unit_ff, tables, groups, top_coupling(values)
+
+
+def top_coupling(values):
+    """Capacitance between the tops in fF: the array's (topp ramped alone against both tops
+    ramped together) and the comparator's between its inputs at 0.5 V."""
+    array = (values["array_p_alone_farad"] - values["array_p_farad"]) * 1e15
+    if array < 0:
+        raise BenchError(f"the coupling between the tops came out negative: {array} fF")
+    return array + abs(values["comparator_cross_farad_at_0.50"]) * 1e15
 
 
 def offset_table(text, deck_text):
@@ -275,12 +319,15 @@ def comparator_noise(env):
 
 def parameters(env, noise):
     """Model parameters from block runs at the corner, with a nominal offset table."""
-    unit_ff, tables = blocks(env)
+    unit_ff, tables, (group_ff, cross_ff), coupling = blocks(env)
     coefficients = sampling_coefficients(env)
     return adc.Parameters(
         unit_ff=unit_ff,
         top_parasitic_p_ff=tables["p"],
         top_parasitic_n_ff=tables["n"],
+        group_ff=group_ff,
+        cross_ff=cross_ff,
+        top_coupling_ff=coupling,
         temperature_c=float(env["SIGNOFF_TEMP"]),
         comparator_noise_mv=comparator_noise(env) if noise else 0.0,
         **coefficients,

@@ -17,6 +17,44 @@ vunitramp unit_src 0 pwl(0 {bias-ramp/2} 1u {bias+ramp/2} 2u {bias-ramp/2})
 runit unit_src unit_bot 50
 vunit unit_top 0 0
 
+* Each bottom net on its own 50 mV ramp, 100 ns apart, with both tops held at ground on a
+* further copy of the array: the currents into the tops give the net's capacitance onto
+* its own top and onto the other one.
+.subckt slot out index=0
+vr out 0 pwl(0 0 {index*100n + 10n} 0 {index*100n + 60n} 0.05)
+.ends
+xs0 g_pm4 slot index=0
+xs1 g_pm5 slot index=1
+xs2 g_pm6 slot index=2
+xs3 g_pm7 slot index=3
+xs4 g_pm8 slot index=4
+xs5 g_pm9 slot index=5
+xs6 g_pm10 slot index=6
+xs7 g_pl4 slot index=7
+xs8 g_pl5 slot index=8
+xs9 g_pl6 slot index=9
+xs10 g_pl7 slot index=10
+xs11 g_pl8 slot index=11
+xs12 g_pl9 slot index=12
+xs13 g_pl10 slot index=13
+xs14 g_crest slot index=14
+xs15 g_pa slot index=15
+xs16 g_nm slot index=16
+xs17 g_nl slot index=17
+xs18 g_na slot index=18
+xgroups g_topp g_topn g_pm4 g_pm5 g_pm6 g_pm7 g_pm8 g_pm9 g_pm10 g_pl4 g_pl5 g_pl6 g_pl7 g_pl8
++ g_pl9 g_pl10 g_crest g_pa g_nm g_nl g_na 0 dac_array
+vgp g_topp 0 0
+vgn g_topn 0 0
+
+* topp ramped alone, topn standing at the bias, on another copy: the difference from the
+* copy below, where both tops ramp together, is the coupling between the tops
+xalone alone_topp alone_topn 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 dac_array
+valone alone_src 0 pwl(0 {bias-ramp/2} 1u {bias+ramp/2} 2u {bias-ramp/2})
+ralone alone_src alone_topp 50
+vstandtop stand_top_src 0 {bias}
+rstandtop stand_top_src alone_topn 50
+
 * whole array, every bottom plate grounded, each top ramped by itself
 xdac topp topn 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 dac_array
 vtopp topp_src 0 pwl(0 {bias-ramp/2} 1u {bias+ramp/2} 2u {bias-ramp/2})
@@ -24,13 +62,16 @@ rtopp topp_src topp 50
 vtopn topn_src 0 pwl(0 {bias-ramp/2} 1u {bias+ramp/2} 2u {bias-ramp/2})
 rtopn topn_src topn 50
 
-* Each comparator input is ramped through the bias while the other one stands at
-* it, as in cycles 4 to 12 where one top moves and the other stands, so the
-* coupling between the inputs is counted. The clock is low, as during every move.
-vclk clk_src 0 0
+* Each comparator input is ramped through the bias while the other one stands at it,
+* with the clock low, as during every move. The comparator fires once first, as it does
+* before every move: that turns about 3.5 fF of its input load into coupling between its
+* inputs. The current into the standing input is that coupling, which drags a floating
+* other top along, so the model takes it out of the load and carries it between the tops.
+vclk clk_src 0 pwl(0 0 20n 0 21n {vdd} 60n {vdd} 61n 0)
 rclk clk_src clk 50
 vstand stand_src 0 {bias}
-rstandp stand_src cp_inn 50
+rstandp stand_src cp_inn_meter 50
+vcmpcross cp_inn_meter cp_inn 0
 rstandn stand_src cn_inp 50
 vcmpp cp_src 0 pwl(0 {bias-ramp/2} 1u {bias+ramp/2} 2u {bias-ramp/2})
 rcmpp cp_src cp_inp 50
@@ -68,7 +109,7 @@ foreach bias 0.00 0.25 0.50 0.75 1.00
   reset
   tran 5n 2u
   let slope = 0.05/1u
-  foreach source vunit vtopp vtopn vcmpp vcmpn vstop
+  foreach source vunit valone vtopp vtopn vcmpp vcmpn vstop vcmpcross
     let i_up = 0
     let i_down = 0
     meas tran i_up find i($source) at=0.5u
@@ -83,9 +124,30 @@ foreach bias 0.00 0.25 0.50 0.75 1.00
   if $bias = 0.50
     echo "unit_farad $&c_vunit" >> blocks.txt
     echo "array_p_farad $&c_vtopp" >> blocks.txt
+    echo "array_p_alone_farad $&c_valone" >> blocks.txt
     echo "array_n_farad $&c_vtopn" >> blocks.txt
   end
+  if $bias = 0.50
+    let index = 0
+    foreach net pm4 pm5 pm6 pm7 pm8 pm9 pm10 pl4 pl5 pl6 pl7 pl8 pl9 pl10 crest pa nm nl na
+      let at = index*100n + 35n
+      let i_p = 1
+      let i_n = 1
+      meas tran i_p find i(vgp) at=$&at
+      meas tran i_n find i(vgn) at=$&at
+      if (i_p = 1) | (i_n = 1)
+        echo "model_blocks: the currents of net $net were not measured"
+        set failed = 1
+      end
+      let c_p = abs(i_p)/(0.05/50n)
+      let c_n = abs(i_n)/(0.05/50n)
+      echo "group_p_farad_$net $&c_p" >> blocks.txt
+      echo "group_n_farad_$net $&c_n" >> blocks.txt
+      let index = index + 1
+    end
+  end
   echo "comparator_p_farad_at_$bias $&c_vcmpp" >> blocks.txt
+  echo "comparator_cross_farad_at_$bias $&c_vcmpcross" >> blocks.txt
   echo "comparator_n_farad_at_$bias $&c_vcmpn" >> blocks.txt
   echo "switch_farad_at_$bias $&c_vstop" >> blocks.txt
 end

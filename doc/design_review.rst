@@ -186,22 +186,29 @@ the xschem schematics with estimated wire loads.
      - Layout plan: P and N interleaved column by column couple the two tops by 60 to 120 fF.
      - serious
      - P and N in separate blocks, common centroid as blocks, grounded lines on the boundaries.
-     - Not drawn yet (signoff/pending ``dac_array-layout``).
+     - layout/dac_array.tcl draws P in the top-left and bottom-right quadrants and N in the
+       other two, with a vss dummy row and column between them. The tops couple by 1.1 fF
+       in the extraction. Row ``top_ratio_mismatch`` of signoff/dac_array.toml and the
+       static-code rows of ``tran`` on the extracted array.
    * - 24
      - Layout plan: TopMetal1 leads cannot leave through the dummy ring at the unit pitch.
      - serious
      - Spines and exits on TopMetal2, P and N as mirror images.
-     - Not drawn yet (DRC of the drawn array).
+     - DRC of signoff/dac_array.toml. The tops cross once, on the centre column, where N
+       passes under P on TopMetal1.
    * - 25
      - Layout plan: all bottom nets under one top spine load that top alone.
      - serious
      - Bottom nets leave on the edge opposite the top exits, with a per-group weight check.
-     - Not drawn yet (the drawn array's rows).
+     - Bottom nets leave on the south edge, the tops on the north. Bench ``array`` of
+       signoff/dac_array.toml prints each group's weight beside row ``top_ratio_mismatch``.
    * - 26
      - Layout plan: the kit cell's Metal5 plate alone is about 5% bottom parasitic.
      - minor
      - Bottom parasitic budgeted per net from the kit cell and track.
-     - Not drawn yet (extraction and ``tran`` energy).
+     - The extraction (check ``pex`` of signoff/dac_array.toml) replaces the schematic's
+       estimated loads in every run, and ``tran`` normalises the energy to the unit taken
+       from the extracted array.
    * - 27
      - The group nets had no drivers, so a floating group would drop out of its parent's moves.
      - serious

@@ -31,6 +31,8 @@ SAMPLE_RATE = 200e3
 # Newton steps on a floating top; the load is piecewise linear, so a few suffice
 SETTLE_STEPS = 30
 SETTLE_TOLERANCE = 1e-12
+# alternate settles of two coupled floating tops
+COUPLED_SETTLE_ROUNDS = 4
 
 
 def default_offsets():
@@ -75,6 +77,12 @@ class Parameters:
     top_parasitic_n_ff: object = 51.1
     bottom_parasitic_fraction: float = 0.01
     bottom_parasitic_ff: dict = field(default_factory=dict)
+    # each group's capacitance onto its own top and onto the other side's top, in fF, from
+    # the extracted array; a group missing from group_ff has unit_ff per unit, from cross_ff none
+    group_ff: dict = field(default_factory=dict)
+    cross_ff: dict = field(default_factory=dict)
+    # capacitance between the two tops in fF, from the extracted array
+    top_coupling_ff: float = 0.0
     temperature_c: float = 27.0
     comparator_noise_mv: float = 0.35
     comparator_offset_mv: dict = field(default_factory=default_offsets)
@@ -92,14 +100,14 @@ class Parameters:
 
     def check(self):
         for name in ("unit_ff", "unit_side_um", "bottom_parasitic_fraction", "mismatch_scale",
-                     "comparator_noise_mv", "sample_k1", "sample_k2", "sample_k3",
+                     "comparator_noise_mv", "top_coupling_ff", "sample_k1", "sample_k2", "sample_k3",
                      "pedestal_p_mv", "pedestal_n_mv", "temperature_c", "vref", "vcm"):
             if not is_number(getattr(self, name)):
                 raise ModelError(f"{name} must be a number, got {getattr(self, name)!r}")
         for name in ("unit_ff", "unit_side_um", "vref", "vcm"):
             if getattr(self, name) <= 0:
                 raise ModelError(f"{name} must be positive, got {getattr(self, name)}")
-        for name in ("bottom_parasitic_fraction", "mismatch_scale", "comparator_noise_mv"):
+        for name in ("bottom_parasitic_fraction", "mismatch_scale", "comparator_noise_mv", "top_coupling_ff"):
             if getattr(self, name) < 0:
                 raise ModelError(f"{name} must not be negative, got {getattr(self, name)}")
         if self.temperature_c < -273.15:
@@ -113,15 +121,19 @@ class Parameters:
         self.top_parasitic_n_ff = voltage_table("top_parasitic_n_ff", self.top_parasitic_n_ff, False)
         self.comparator_offset_mv = voltage_table("comparator_offset_mv", self.comparator_offset_mv)
 
-        if not isinstance(self.bottom_parasitic_ff, dict):
-            raise ModelError("bottom_parasitic_ff must map groups to capacitances")
-        for group, value in self.bottom_parasitic_ff.items():
-            if group not in p_units and group not in n_units:
-                raise ModelError(f"bottom_parasitic_ff names no group: {group!r}")
-            if not is_number(value):
-                raise ModelError(f"bottom_parasitic_ff[{group}] must be a number, got {value!r}")
-            if value < 0:
-                raise ModelError(f"bottom_parasitic_ff[{group}] must not be negative, got {value}")
+        for name in ("bottom_parasitic_ff", "group_ff", "cross_ff"):
+            table = getattr(self, name)
+            if not isinstance(table, dict):
+                raise ModelError(f"{name} must map groups to capacitances")
+            for group, value in table.items():
+                if group not in p_units and group not in n_units:
+                    raise ModelError(f"{name} names no group: {group!r}")
+                if not is_number(value):
+                    raise ModelError(f"{name}[{group}] must be a number, got {value!r}")
+                if value < 0:
+                    raise ModelError(f"{name}[{group}] must not be negative, got {value}")
+                if name == "group_ff" and value == 0:
+                    raise ModelError(f"{name}[{group}] must be positive, got {value}")
 
     @classmethod
     def from_file(cls, path):
@@ -151,6 +163,7 @@ class Parameters:
         """The same design, attenuation group included, with no mismatch, parasitics, offset, sampling error or noise."""
         return dataclasses.replace(self, mismatch_scale=0.0, top_parasitic_p_ff=0.0, top_parasitic_n_ff=0.0,
                                    bottom_parasitic_fraction=0.0, bottom_parasitic_ff={},
+                                   group_ff={}, cross_ff={}, top_coupling_ff=0.0,
                                    comparator_noise_mv=0.0, comparator_offset_mv=default_offsets(),
                                    sample_k1=0.0, sample_k2=0.0, sample_k3=0.0,
                                    pedestal_p_mv=0.0, pedestal_n_mv=0.0)
@@ -160,12 +173,16 @@ class Parameters:
 # effects, one function each
 
 def draw_capacitors(parameters, seed):
-    """Each group's capacitance in fF: the sum of its units, each drawn with the kit's mismatch."""
+    """Each group's capacitance in fF: the sum of its units, each drawn with the kit's mismatch,
+    scaled to the group's extracted capacitance where there is one."""
     p_units, n_units = groups(BITS, parameters.group_units)
     draw = numpy.random.default_rng([seed, 0])
     sigma = parameters.mismatch_scale * MISMATCH_PERCENT_UM / 100 / parameters.unit_side_um
-    return {group: parameters.unit_ff * float(numpy.sum(1.0 + sigma * draw.standard_normal(count)))
-            for group, count in {**p_units, **n_units}.items()}
+    capacitance = {}
+    for group, count in {**p_units, **n_units}.items():
+        unit = parameters.group_ff.get(group, parameters.unit_ff * count) / count
+        capacitance[group] = unit * float(numpy.sum(1.0 + sigma * draw.standard_normal(count)))
+    return capacitance
 
 
 class TopLoad:
@@ -247,9 +264,12 @@ class Plate:
     per conversion, as in sequence.Array.
     """
 
-    def __init__(self, capacitance, bottom, load, volts, levels, shape):
+    def __init__(self, capacitance, bottom, load, volts, levels, shape, cross=None, coupling=0.0):
         self.capacitance = capacitance
         self.bottom = bottom
+        self.cross = cross or {}
+        self.coupling = coupling
+        self.other = None
         self.dac = sum(capacitance.values())
         self.load = load
         self.volts = volts
@@ -258,15 +278,41 @@ class Plate:
         self.vtop = numpy.zeros(shape)
         self.charge = {"vref": numpy.zeros(shape), "vcm": numpy.zeros(shape)}
 
+    def facing(self):
+        """The other side's groups that couple onto this top, and their capacitances."""
+        return self.other.cross if self.other is not None else {}
+
+    def other_top(self):
+        return self.other.vtop if self.other is not None else 0.0
+
     def top_charge(self):
         return sum(c * (self.vtop - self.vbottom[g]) for g, c in self.capacitance.items()) \
-            + self.load.charge(self.vtop)
+            + sum(c * (self.vtop - self.other.vbottom[g]) for g, c in self.facing().items()) \
+            + self.coupling * (self.vtop - self.other_top()) + self.load.charge(self.vtop)
+
+    def settle(self, held):
+        """The floating top after any bottom plate on either side has moved, its charge held,
+        with the other top where it stands."""
+        target = held + sum(c * self.vbottom[g] for g, c in self.capacitance.items()) \
+            + sum(c * self.other.vbottom[g] for g, c in self.facing().items()) \
+            + self.coupling * self.other_top()
+        total = self.dac + sum(self.facing().values()) + self.coupling
+        self.vtop = settle_top(total, self.load, target, self.vtop)
 
     def set(self, levels, vtop=None, vin=None):
-        """Set some bottom plates to new levels (INPUT puts them on vin); the top floats unless driven."""
+        """Set some bottom plates to new levels (INPUT puts them on vin); the top floats unless driven.
+
+        With the tops driven (tracking) the switches supply the other top's coupling charge,
+        so the other top moves only while it floats, that is when this one does.
+        """
         old_top = self.vtop
         old_bottom = dict(self.vbottom)
         held = self.top_charge()
+        coupled = self.cross or self.coupling
+        other = self.other if (vtop is None and coupled) else None
+        if other is not None:
+            other_top = other.vtop
+            other_held = other.top_charge()
         for group, level in levels.items():
             level = numpy.broadcast_to(level, old_top.shape)
             self.level[group] = level
@@ -274,15 +320,21 @@ class Plate:
             self.vbottom[group] = numpy.where(level == INPUT, vin if vin is not None else numpy.nan, driven)
 
         if vtop is None:
-            target = held + sum(c * self.vbottom[g] for g, c in self.capacitance.items())
-            self.vtop = settle_top(self.dac, self.load, target, old_top)
+            self.settle(held)
         else:
             self.vtop = numpy.broadcast_to(numpy.asarray(vtop, dtype=float), old_top.shape).copy()
+        if other is not None:
+            # both tops float and pull on each other; the coupling is a fraction of a percent
+            for _ in range(COUPLED_SETTLE_ROUNDS):
+                other.settle(other_held)
+                self.settle(held)
 
         for group, c in self.capacitance.items():
             new = self.vbottom[group]
             charge = c * ((new - self.vtop) - (old_bottom[group] - old_top)) \
                 + self.bottom[group] * (new - old_bottom[group])
+            if other is not None and group in self.cross:
+                charge = charge + self.cross[group] * ((new - other.vtop) - (old_bottom[group] - other_top))
             self.charge["vcm"] += numpy.where(self.level[group] == 1, charge, 0.0)
             self.charge["vref"] += numpy.where(self.level[group] == 2, charge, 0.0)
 
@@ -344,8 +396,9 @@ class Converter:
 
     def plate(self, side, levels, shape):
         names = self.p_groups if side == "p" else self.n_groups
+        cross = {g: self.parameters.cross_ff[g] for g in names if g in self.parameters.cross_ff}
         return Plate({g: self.capacitance[g] for g in names}, self.bottom, self.load[side],
-                     self.volts, levels, shape)
+                     self.volts, levels, shape, cross, self.parameters.top_coupling_ff)
 
     def run(self, vinp, vinn, noise=None):
         noise = self.noise if noise is None else noise
@@ -367,6 +420,7 @@ class Converter:
             + gaussian(self.sampling_noise("n"))
         p = self.plate("p", p_levels, shape)
         n = self.plate("n", n_levels, shape)
+        p.other, n.other = n, p
         p.track(sample_p, vinp)
         n.track(sample_n, vinn)
         p.charge = {key: numpy.zeros(shape) for key in p.charge}

@@ -10,18 +10,29 @@ MODEL_BENCHES = ("model.", "agree.")
 COMMAND_BENCHES = {"logic.": "Icarus", "flow.": "OpenROAD flow"}
 
 
-def source(figure, netlist):
+def source(figure, netlist, drawn=()):
+    cells = "schematic" + "".join(f", extracted {cell}" for cell in drawn)
     if figure.startswith(MODEL_BENCHES):
-        return "model, parameters from schematic block runs" if figure.startswith("model.") \
-            else "model against schematic"
+        return f"model, parameters from {cells} block runs" if figure.startswith("model.") \
+            else f"model against {cells}"
     for prefix, name in COMMAND_BENCHES.items():
         if figure.startswith(prefix):
             return name
-    return netlist or "schematic"
+    if netlist == "layout":
+        return "extracted layout"
+    return cells if netlist in ("", "schematic") else netlist
 
 
-def read_rows(values, config):
-    """Rows of values.csv with the figure and limits of each row from the configuration."""
+def drawn_cells(config):
+    """Cells whose layout replaces their schematic in the macro's runs."""
+    import tomllib
+
+    data = tomllib.loads(Path(config).read_text())
+    return [cell["name"] for cell in data.get("cell", []) if cell.get("layout")]
+
+
+def read_rows(values_files, config):
+    """Rows of each values.csv with the figure and limits of each row from the configurations."""
     import tomllib
 
     specs = {}
@@ -29,20 +40,22 @@ def read_rows(values, config):
         data = tomllib.loads(Path(path).read_text())
         for spec in data.get("spec", []):
             specs[spec["name"]] = spec
-    if not Path(values).is_file():
-        raise SystemExit(f"results_table: no {values}")
     rows = []
-    with open(values, newline="") as handle:
-        for record in csv.DictReader(handle):
-            for key in ("row", "where", "value", "unit", "netlist"):
-                if key not in record:
-                    raise SystemExit(f"results_table: {values} has no column {key}")
-            spec = specs.get(record["row"])
-            if spec is None:
-                raise SystemExit(f"results_table: row {record['row']} is in no configuration")
-            rows.append((record, spec))
-    if not rows:
-        raise SystemExit(f"results_table: {values} holds no row")
+    for values in values_files:
+        if not Path(values).is_file():
+            raise SystemExit(f"results_table: no {values}")
+        count = len(rows)
+        with open(values, newline="") as handle:
+            for record in csv.DictReader(handle):
+                for key in ("row", "where", "value", "unit", "netlist"):
+                    if key not in record:
+                        raise SystemExit(f"results_table: {values} has no column {key}")
+                spec = specs.get(record["row"])
+                if spec is None:
+                    raise SystemExit(f"results_table: row {record['row']} is in no configuration")
+                rows.append((record, spec))
+        if len(rows) == count:
+            raise SystemExit(f"results_table: {values} holds no row")
     return rows
 
 
@@ -102,20 +115,30 @@ def time_lines(times):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--values", default="build/signoff/daptwostep/spec/values.csv")
+    parser.add_argument("--values", action="append",
+                        help="a values.csv of a signoff run; give it once for each configuration run")
     parser.add_argument("--run", required=True, help="how the run is named in the table's heading")
     parser.add_argument("--out", default="doc/results.md")
     parser.add_argument("--runs", help="the run's spec folder, for the bench times")
     parser.add_argument("--note", default="", help="a sentence on the run, printed under the heading")
     args = parser.parse_args(argv)
 
-    rows = read_rows(args.values, ["signoff/daptwostep.limits.toml", "signoff/daptwostep.toml"])
+    values = args.values or ["build/signoff/daptwostep/spec/values.csv"]
+    configs = [path for path in ("signoff/daptwostep.limits.toml", "signoff/daptwostep.toml",
+                                 "signoff/dac_array.toml") if Path(path).is_file()]
+    rows = read_rows(values, configs)
+    drawn = drawn_cells("signoff/daptwostep.toml")
+    if drawn:
+        extracted = (f"Transistor rows run the extracted layout of {', '.join(drawn)} with the other "
+                     "cells from their schematics.")
+    else:
+        extracted = "No figure comes from an extracted layout yet."
     lines = [
         "# Results",
         "",
         f"Written by scripts/results_table.py from the values of {args.run}. Do not edit.",
         "Each value is the one signoff judged at that corner. A row of 30 samples shows its",
-        "statistic. No figure comes from an extracted layout yet.",
+        "statistic. " + extracted,
         *([args.note] if args.note else []),
         "",
         "| Row | Limit | Corner | Value | Unit | Source |",
@@ -123,7 +146,7 @@ def main(argv=None):
     ]
     for record, spec in rows:
         lines.append(f"| {record['row']} | {limit(spec)} | {record['where']} | {record['value']} | "
-                     f"{record['unit']} | {source(spec['figure'], record['netlist'])} |")
+                     f"{record['unit']} | {source(spec['figure'], record['netlist'], drawn)} |")
     if args.runs:
         lines += [
             "",

@@ -213,6 +213,54 @@ def test_unbalanced_top_wiring_fails_the_sndr_row():
     assert adc.sine_figures(fault, seed=1)["sndr_db"] < 56.0
 
 
+# extracted array: each group's own capacitance and its coupling to the other top
+
+def test_extracted_group_capacitance_replaces_the_unit_count():
+    heavy = with_(IDEAL, group_ff={"pm4": 64 * UNIT * 1.01, "nm": 128 * UNIT * 0.99})
+    drawn = adc.draw_capacitors(heavy, seed=3)
+    assert drawn["pm4"] == pytest.approx(64 * UNIT * 1.01)
+    assert drawn["nm"] == pytest.approx(128 * UNIT * 0.99)
+    assert drawn["pm5"] == pytest.approx(32 * UNIT)
+
+
+def test_heavier_extracted_group_widens_its_codes():
+    # pm4 1% heavy: its move overshoots, so the codes on either side of its step widen
+    heavy = with_(IDEAL, group_ff={"pm4": 64 * UNIT * 1.01})
+    dnl, _, _ = adc.linearity(adc.transitions(adc.Converter(heavy, noise=False)))
+    assert numpy.nanmax(numpy.abs(dnl)) > 0.3
+
+
+@pytest.mark.parametrize("fraction", [0.002, 0.005])
+def test_coupling_to_the_other_top_raises_the_gain(fraction):
+    # a move on one side pushes the other top the same way, so the differential step is
+    # (1 - x) / (1 + x) of its own; the sample's group move shrinks alike, and the gain
+    # becomes (256 (1 + x) / (1 - x) - g) / (256 - g) of the plain one
+    p_units, n_units = adc.groups(adc.BITS, IDEAL.group_units)
+    cross = {group: fraction * count * UNIT for group, count in {**p_units, **n_units}.items()}
+    plain = gain_of(IDEAL)
+    coupled = gain_of(with_(IDEAL, cross_ff=cross))
+    expected = (256 * (1 + fraction) / (1 - fraction) - GROUP) / (256 - GROUP)
+    assert coupled / plain == pytest.approx(expected, rel=2e-4)
+
+
+def test_coupling_between_the_tops_acts_as_cross_coupling():
+    # a top that moves pulls the other through Cc, as a bottom coupled by x = Cc / C would
+    coupling = 0.004 * 256 * UNIT
+    p_units, n_units = adc.groups(adc.BITS, IDEAL.group_units)
+    cross = {group: 0.004 * count * UNIT for group, count in {**p_units, **n_units}.items()}
+    plain = gain_of(IDEAL)
+    coupled = gain_of(with_(IDEAL, top_coupling_ff=coupling))
+    assert coupled > plain * 1.005
+    assert coupled == pytest.approx(gain_of(with_(IDEAL, cross_ff=cross)), rel=5e-4)
+
+
+def test_cross_coupling_names_real_groups():
+    with pytest.raises(adc.ModelError):
+        with_(IDEAL, cross_ff={"pm11": 1.0})
+    with pytest.raises(adc.ModelError):
+        with_(IDEAL, group_ff={"pm4": 0.0})
+
+
 # sampling error
 
 def test_sampling_error_polynomial():
@@ -550,6 +598,36 @@ def test_top_loads_from_the_block_run():
     assert tables["n"][0.5] == pytest.approx(20.0 + 37.0 + 5.0)
     assert tables["p"][1.0] == pytest.approx(23.0 + 36.0 + 4.0)
     assert list(tables["n"]) == [0.0, 0.25, 0.5, 0.75, 1.0]
+
+
+def test_top_loads_leave_out_the_groups_carried_apart():
+    # 1 fF of N nets onto topp and 2 fF of P nets onto topn come off each top's wiring
+    values = model_bench.read_values(CASES / "model_blocks.txt", [])
+    for net in model_bench.P_NETS:
+        count = adc.groups(adc.BITS, GROUP)[0][net]
+        values[f"group_p_farad_{net}"] = count * 9e-15
+        values[f"group_n_farad_{net}"] = 2e-15 / len(model_bench.P_NETS)
+    for net in model_bench.N_NETS:
+        count = adc.groups(adc.BITS, GROUP)[1][net]
+        values[f"group_n_farad_{net}"] = count * 9e-15
+        values[f"group_p_farad_{net}"] = 1e-15 / len(model_bench.N_NETS)
+    groups = model_bench.array_groups(values)
+    assert groups[0]["pm4"] == pytest.approx(64 * 9.0)
+    assert sum(groups[1][net] for net in model_bench.P_NETS) == pytest.approx(2.0)
+    for bias in model_bench.BIAS_VOLTS:
+        values[f"comparator_cross_farad_at_{bias}"] = 8e-15
+    _, tables = model_bench.top_loads(values, groups)
+    assert tables["p"][0.5] == pytest.approx(23.0 - 1.0 + 38.0 - 8.0 + 5.0)
+    assert tables["n"][0.5] == pytest.approx(20.0 - 2.0 + 37.0 - 8.0 + 5.0)
+
+
+def test_top_coupling_from_the_two_array_ramps():
+    values = {"array_p_alone_farad": 2.4407e-12, "array_p_farad": 2.4396e-12,
+              "comparator_cross_farad_at_0.50": -9.5e-15}
+    assert model_bench.top_coupling(values) == pytest.approx(1.1 + 9.5)
+    values["array_p_alone_farad"] = 2.4e-12
+    with pytest.raises(model_bench.BenchError):
+        model_bench.top_coupling(values)
 
 
 def test_top_loads_refuse_a_negative_wiring():

@@ -14,8 +14,19 @@ def test_table_from_values(tmp_path, monkeypatch):
     out = tmp_path / "results.md"
     results_table.main(["--values", "tests/cases/values_small.csv", "--run", "a test", "--out", str(out)])
     text = out.read_text()
-    assert "| function_typical | at least 8 | typical | 8.0 |  | schematic |" in text
-    assert "| sndr | at least 56 | fast | 60.6 | dB | model, parameters from schematic block runs |" in text
+    assert "| function_typical | at least 8 | typical | 8.0 |  | schematic, extracted dac_array |" in text
+    assert ("| sndr | at least 56 | fast | 60.6 | dB | model, parameters from schematic, extracted dac_array "
+            "block runs |") in text
+    assert "extracted layout of dac_array" in text
+
+
+def test_sources_name_the_drawn_cells():
+    assert results_table.source("tran.codes_valid", "schematic") == "schematic"
+    assert results_table.source("tran.codes_valid", "schematic", ["dac_array"]) == "schematic, extracted dac_array"
+    assert results_table.source("array.ratio_mismatch_pct", "layout") == "extracted layout"
+    assert results_table.source("agree.code_diff_lsb", "schematic", ["dac_array"]) == \
+        "model against schematic, extracted dac_array"
+    assert results_table.source("flow.violations", "schematic", ["dac_array"]) == "OpenROAD flow"
 
 
 def test_missing_values_fail(tmp_path, monkeypatch):

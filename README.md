@@ -80,8 +80,9 @@ specification's locked limits in signoff/daptwostep.limits.toml. Only a run whos
 line is SIGNOFF PASS is signed off. Items not met yet are listed with their reasons in
 signoff/pending, and a run with open items ends SIGNOFF OPEN.
 
-On a fresh machine of the project's kind (ngspice, xschem, Verilator, Icarus, the
-OpenROAD flow and the IHP SG13G2 kit under PDK_ROOT), two commands do the work:
+On a fresh machine of the project's kind (ngspice, xschem, Verilator, Icarus, Magic,
+netgen, KLayout with its Python module named by PYTHON_EXE, the OpenROAD flow and the IHP
+SG13G2 kit under PDK_ROOT), two commands do the work:
 
 ```
 make tran            # build everything, then convert eight inputs on transistors at typical
@@ -115,6 +116,8 @@ the behavioural model on a 2,048-point coherent sine.
 | `make` | xschem netlists, macro netlist, Verilator library of the control, golden vectors | under a minute |
 | `make tran` | whole converter, step test, a warm-up and eight conversions, one corner | about 13 minutes on one core beside other runs |
 | `make wake` | power-down, release, five conversions | about 7 minutes |
+| `make layout` | the DAC array's GDS from layout/dac_array.tcl | seconds |
+| `make rules` | own checks of LU.b and the wide-line spaces on that GDS (needs PYTHON_EXE with klayout) | seconds |
 | `make energy` | golden model of the switching sequence | seconds |
 | `make agree` | model against the eight-input transistor run, one corner | about 16 minutes |
 | `make sndr` | behavioural model, nominal parameters | seconds |
@@ -139,11 +142,12 @@ the behavioural model on a 2,048-point coherent sine.
 | Folder | Contents |
 |---|---|
 | xschem/ | leaf cells bootswitch, comparator, drv and dac_array, typed out from device tables by the scripts in xschem/gen and by gen_dac_array.py |
+| layout/ | the DAC array's layout, drawn by one Magic Tcl script (GDS under build/gds) |
 | spice/ | sar_core and the macro daptwostep (typed out by gen_daptwostep.py) |
 | rtl/ | conversion control sar_ctrl and its d_cosim wrapper |
 | model/ | golden charge model of the sequence (energy.py, sequence.py) and the behavioural model (adc.py) |
 | benches/ | ngspice decks and their measurement scripts |
-| flow/, scripts/ | stock OpenROAD flow of the control, logic check |
-| signoff/ | configuration, locked limits, pending list |
+| flow/, scripts/ | stock OpenROAD flow of the control, logic check, layout plot, own layout rule checks (scripts/rules) |
+| signoff/ | configurations of the macro (daptwostep.toml) and of the drawn array (dac_array.toml), locked limits, pending list |
 | tests/ | pytest tests, logic benches, planted faults, test inputs in tests/cases |
 | doc/ | design review, design failures, datasheet, results |

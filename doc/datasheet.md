@@ -34,7 +34,7 @@ reset. The first conversion starts on the third rising clock edge after pd falls
 | Block | Design | Main sizes |
 |---|---|---|
 | bootswitch | bootstrapped NMOS T-switch, midpoint clamped to vcm from cycle 4, and the group's switch on the same gate | 4.5 um / 0.13 um input-side and 1.5 um / 0.13 um top-side switches (the top-side one small for its channel charge, see doc/failures.md), 0.5 um / 0.13 um group switch, 120 fF bootstrap MIM, 1 um clamp |
-| dac_array | 512 cap_cmim units of 2.4 um square (9.0 fF), 100 dummies | P: pairs 64 to 1 with pl4 of 46, Crest of 2, group pa of 18; N: nm of 128, nl of 110, group na of 18 |
+| dac_array | 512 cap_cmim units of 2.4 um square (9.0 fF), 150 dummies, drawn by layout/dac_array.tcl | P: pairs 64 to 1 with pl4 of 46, Crest of 2, group pa of 18; N: nm of 128, nl of 110, group na of 18 |
 | drv | PMOS to vref, NMOS plus PMOS to vcm, NMOS to ground, NAND3 interlock for break-before-make | vcm NMOS 2 um / 0.25 um |
 | comparator | double-tail dynamic comparator, NMOS input pair, and a second latch supply per side gated by the integrating node | pair 24 um / 0.7 um, 5 um square integration MIMs, 0.9 to 1.8 pJ a decision (comparator_speed at the corners and crossings, signoff sim, schematic) |
 | sar_ctrl | 12-cycle sequencer with one-hot selects, the groups' selects gated off from the falling edge of cycle 1 to the rising edge of cycle 3 | flip-flops after Yosys synthesis in the stock flow |
@@ -70,8 +70,36 @@ behavioural model with its default parameters and seed 1, which gives 59.0 dB.
 doc/results.md lists every row of the specification with its corner, value and source
 from the last full signoff run, and the run time of each bench.
 
+## Layout
+
+The array is drawn by one Magic Tcl script, layout/dac_array.tcl, at the kit cell's
+4.2 um pitch. P sits in the top-left and bottom-right quadrants and N in the other two,
+each quadrant 8 rows by 16 columns, with a vss dummy row and column between them and a
+ring of dummies around them. Every group is point-symmetric about the array centre. The
+tops run on TopMetal1 fingers along each row to TopMetal2 spines at the centre and leave
+on the north edge, P and N as mirror images with a vss shield between them. The bottom
+nets run in Metal4 and Metal2 tracks under the columns to Metal3 buses on the south
+edge. The extraction replaces the schematic of the array in every whole-converter run.
+
+| Extracted array (typical) | P | N |
+|---|---|---|
+| top capacitance outside its units, fF | 130.7 | 131.6 |
+| of which to vss, fF | 38.8 | 39.3 |
+| wiring between a unit's own plates, fF a unit | 0.35 | 0.35 |
+| coupling between the tops, fF | 1.1 | |
+
+These come from `signoff extract` of the drawn array (extracted layout, 2026-12-25). Its
+own row, the P/N top-plate ratio mismatch, is 0.031 to 0.037% across the corners, the
+array's own top parasitic is 4.0 to 5.0 units a side, and the group furthest from its unit
+count is crest, 1.988 units for 2 (0.58%), with pm4 at 63.93 units the largest error in
+units (bench `array` of `signoff run signoff/dac_array.toml` on commit 616474c, slow,
+typical and fast, extracted layout).
+
+![DAC array layout](dac_array_layout.png)
+
 ## Area
 
-The array needs 18 by 34 unit sites, about 76 um by 143 um at the kit cell's 4.2 um
-pitch, which is an estimate until the array is drawn. The control took a core of 120 um by 120 um at 57%
+The drawn array is 146.4 um by 96.9 um (14,186 um2, figure dac_array.area_um2 of
+`signoff run signoff/dac_array.toml`): the units and dummies take 146.4 um by 79.2 um and
+the bottom buses 17.7 um below them. The control took a core of 120 um by 120 um at 57%
 utilisation in the stock flow. Area is reported only.

@@ -316,3 +316,69 @@ the machine during that run (layout runs and single-corner benches), so both are
 bounds. The rows are set by agree (16 to 17 minutes a corner) and tran (14 to 15). One
 tran run still takes 14 minutes on one core against the aim of 10, and the CPU time is
 still over the aim of 2 hours: on a machine of 2 cores CI would take about 90 minutes.
+
+## DAC array layout against its plan
+
+The first drawing of layout/dac_array.tcl met four faults of the plan (2026-12-25,
+`signoff run signoff/dac_array.toml` and `signoff extract`, extracted layout):
+
+- A grounded TopMetal1 line cannot pass between two pads at the 4.2 um pitch: it needs
+  4.92 um (1.64 um of space, line and space) and 2.2 um is there. A vss dummy row and a
+  vss dummy column now lie between the quadrants, their pads joined into the line, so the
+  array has 150 dummies instead of 100.
+- Two mirror-image top routes that must cross do so on the mirror axis, so the crossing
+  cannot be balanced by a mirrored copy. N passes under P on TopMetal1 down the centre
+  column, where three dummies give way. The extracted tops differ by 0.8 fF, 0.03% of a
+  side, and the array's row reads 0.031 to 0.037%.
+- Ties in the dummy ring alone leave the centre about 38 um from a tie, so ties also run
+  along the inner dummy row and column (about 19.5 um at the worst point).
+- The schematic's estimated loads were low: 23 fF per top against about 41 fF extracted
+  outside the units, and 1% per bottom net against 8 to 13% to vss for the large groups.
+  The wiring between a unit's own plates adds about 0.35 fF a unit (3.9%), which moves
+  with the bottoms and counts as weight, so tran and the model's block runs now take the
+  unit from a copy of the extracted array instead of the kit's cell alone.
+
+The first planted layout fault typed pm9 as pl9 in the placement table. That left pm9
+with no unit, the script stopped on the missing net, and Magic still exited with status
+0, so the fault's build kept the GDS of the clean copy and LVS passed. The layout rule
+now deletes the GDS first and fails on any 'Error' line in Magic's log, and the planted
+fault moves one pm8 unit to pl8, which builds and fails LVS.
+
+With the estimated loads gone, the planted fault top_wiring_unbalanced (230 fF instead
+of 23 fF of estimated wiring on the P top) has nothing to change and was removed. A
+layout slip in its place, P's south spine drawn on for 20 um over the bottom buses,
+moved the array's ratio by 0.08% and stayed inside the 0.1% row, so no layout fault is
+aimed at the balance rows yet; the model's own test keeps the SNDR check of an
+unbalanced top (tests/test_adc.py).
+
+## Model against the extracted array
+
+With the extracted array in every run, the full run of commit 616474c (`.ci/run` in a
+clean clone, 2026-12-25) met every row but model_agreement: the model's codes were one
+LSB short of the transistors' at both ends and at the steps near plus and minus 0.5 V,
+2 LSB at slow and fast. The model's gain was 0.2% low: 0.9646 against the step test's
+0.9667 at typical. Attempts, each on the agree bench's own parameters at the corner:
+
+| Model | Gain at typical | agree, typical / slow / fast (LSB) |
+|---|---|---|
+| unit and top wiring from the extracted array | 0.9632 | 1 / 2 / 2 (full run of 616474c) |
+| and each group's capacitance onto its own top and onto the other top | 0.9646 | 1 / 1 / 2 (`signoff sim ... agree`) |
+| and the array's 1.1 fF between the tops | 0.9655 | not run |
+| and the comparator's coupling between its inputs after it has fired, 8.2 fF | 0.9669 | 1 / 1 / 2 (`signoff sim ... agree`) |
+
+The transistor step test showed the cause: when one side's bottoms step, the other top
+follows by 1.3 mV, four times what the array's couplings give. The comparator's inputs
+couple through its first stage, and once it has fired, as it does before every move,
+about 3.5 fF of each input's load becomes coupling to the other input. The block deck
+measured the comparator fresh and counted all of it as load to ground. It now fires the
+comparator before the ramps and measures the current into the standing input, and the
+model carries that coupling between the tops, with the array's own.
+
+That brought the model's gain within 0.02% of the step test's, and every code at typical
+agrees but those at plus and minus 1.0 V (1006 and 17 against 1007 and 16). At fast two
+differences remain: -1.0 V gives 16 on transistors and 14 in the model, and plus and
+minus 1 mV give 513 and 510 on transistors, a step of three codes for one LSB of input,
+where the model gives 512 and 511. The transistors' step at mid-scale at fast was there
+before the array was drawn (512 and 510 in the full run of cb0c75e) and is not in the
+model, whose comparator offset comes from one nominal run at four common modes. The row
+stays in signoff/pending with 2 LSB at fast, after the three attempts above.
