@@ -34,32 +34,36 @@ and plus and minus 1.0 V convert with room to spare. The price is a gain of abou
 
 ## Results
 
-Every figure below comes from the full `signoff run` of commit cb0c75e in a clean clone,
-as CI runs it (`.ci/run`, 2026-12-25), which ended SIGNOFF PASS: every row is met except
-the reference-energy stretch row. Transistor figures are from the xschem schematics with estimated wire
-loads; none is from an extracted layout, because the DAC array is not drawn yet. Model
-figures are from the Python model with parameters from block runs of the schematics at
-the same corner. doc/results.md lists every row of that run and each bench's run time.
+Every figure below comes from the full `signoff run` of commit 7080f12 in a clean clone,
+as CI runs it (`.ci/run`, 2026-12-25). The drawn array alone (signoff/dac_array.toml)
+ended SIGNOFF PASS, with DRC, LVS and its balance row. The macro (signoff/daptwostep.toml)
+ended SIGNOFF OPEN: every row is met except the model's agreement with the transistors at
+fast (2 LSB against 1), which stands in signoff/pending, and the reference-energy stretch
+row. The DAC array in every whole-converter run is the extraction of its drawn layout,
+and the other leaf cells are their xschem schematics. Model figures are from the Python
+model with parameters from block runs of the same netlists at the same corner.
+doc/results.md lists every row of that run and each bench's run time.
 
 | Figure | Limit | typical | slow | fast | Source |
 |---|---|---|---|---|---|
-| Valid codes of eight held inputs, both ends at plus and minus 1.0 V | 8 | 8 | 8 | 8 | tran, schematic |
-| Code error after offset and gain | 1.5 LSB typical, 3 LSB | 0.134 | 0.385 | 1.350 | tran, schematic |
-| Inputs placed at the steps, distance | 2 LSB (project) | 0.66 | 0.66 | 1.15 | tran, schematic |
-| Analog supply plus reference power | 15 uW at typical | 2.51 uW |  |  | tran, schematic |
-| Reference energy (stretch, unmet) | 15 CVref^2 | 48.8 | 47.5 | 71.4 | tran, schematic |
-| Power-down current | 1 uA at fast |  |  | 0.509 uA | wake, schematic |
-| Conversions to a valid code after pd | 1 to 2 | 1 | 1 | 1 | wake, schematic |
+| Valid codes of eight held inputs, both ends at plus and minus 1.0 V | 8 | 8 | 8 | 8 | tran, extracted array |
+| Code error after offset and gain | 1.5 LSB typical, 3 LSB | 0.160 | 0.841 | 1.376 | tran, extracted array |
+| Inputs placed at the steps, distance | 2 LSB (project) | 0.68 | 0.68 | 1.21 | tran, extracted array |
+| Analog supply plus reference power | 15 uW at typical | 2.55 uW |  |  | tran, extracted array |
+| Reference energy (stretch, unmet) | 15 CVref^2 | 66.0 | 63.1 | 89.6 | tran, extracted array |
+| Power-down current | 1 uA at fast |  |  | 0.509 uA | wake, extracted array |
+| Conversions to a valid code after pd | 1 to 2 | 1 | 1 | 1 | wake, extracted array |
 | Comparator noise (estimate from .noise, worse of the corner's supply and 1.08 V) | 0.5 mV | 0.189 | 0.174 | 0.281 | schematic |
 | Comparator decision at 0.5 LSB | 40 ns (project) | 21.3 | 25.3 | 16.2 | schematic |
-| P/N top-plate ratio mismatch | 0.1% (project) | -0.0001 | -0.0000 | 0.0000 | balance, schematic |
+| P/N top-plate ratio mismatch | 0.1% (project) | 0.0327 | 0.0299 | 0.0359 | balance, extracted array |
 | Held-sample HD3 near Nyquist | -72 dBc (project) | -86.3 | -95.0 | -78.1 | bootswitch, schematic |
 | Droop of a held top | 0.25 LSB (project) | 0.014 | 0.064 | 0.024 | bootswitch, schematic |
 | Driver settling to the target level | 100 ns (project) | 36.4 | 61.9 | 30.7 | drv, schematic |
-| SNDR, -1 dBFS near Nyquist, worst of 30 offset samples | 56 dB | 59.80 | 59.43 | 59.28 | model |
-| DNL, worst of 150 capacitor seeds (stretch) | 0.5 LSB | 0.175 | 0.291 | 0.179 | model |
-| Range beyond plus and minus 1.0 V | 0 LSB (project) | 21.2 | 21.1 | 19.8 | model |
-| Model against transistors, noise off | 1 LSB | 0 | 1 | 1 | model against schematic |
+| SNDR, -1 dBFS near Nyquist, worst of 30 offset samples | 56 dB | 59.94 | 59.65 | 59.36 | model, extracted array |
+| DNL, worst of 150 capacitor seeds (stretch) | 0.5 LSB | 0.217 | 0.294 | 0.216 | model, extracted array |
+| Range beyond plus and minus 1.0 V | 0 LSB (project) | 15.9 | 16.8 | 13.4 | model, extracted array |
+| Model against transistors, noise off | 1 LSB | 1 | 1 | 2 | model against transistors with the extracted array |
+| P/N top-plate ratio mismatch of the drawn array alone | 0.1% (project) | 0.033 | 0.031 | 0.037 | array, extracted layout |
 | Comparator offset, 3 sigma of 30, at 0.47 / 0.5 / 0.75 / 1.0 V | 8 mV | 4.06 / 4.07 / 4.21 / 4.41 | | | schematic |
 | Logic bench failures, unknown outputs | 0, 0 | 0, 0 | | | Icarus |
 | Routing violations | 0 | 0 | | | stock OpenROAD flow |
@@ -67,10 +71,15 @@ the same corner. doc/results.md lists every row of that run and each bench's run
 | Logic power (report only) | | 18.0 uW | | | OpenROAD flow, default activity |
 
 The reference-energy row is a stretch row and is not met: the reset alone costs about
-31 CVref^2 (doc/failures.md), and at fast the drivers' leakage from vcm adds more. The
-same run took 30.2 minutes on 8 cores and 2.9 CPU hours (174 minutes of user time)
-with other work on the machine, against an aim of 30 minutes and 2 CPU hours
-(doc/failures.md, "Whole-converter run time").
+31 CVref^2 (doc/failures.md), the extracted array's bottom-plate wiring raises the whole
+from 48.8 on the schematic to 66.0 at typical, and at fast the drivers' leakage from vcm
+adds more. The model agrees with the
+transistors within 1 LSB at typical and slow, and at fast it is 2 LSB off at -1.0 V,
+where the transistors also show a step of three codes at mid-scale that the model lacks
+(doc/failures.md, "Model against the extracted array"). The same run took 30.2 minutes on
+8 cores and 3.0 CPU hours (178 minutes of user time) with nothing else on the machine,
+against an aim of 30 minutes and 2 CPU hours (doc/failures.md, "Whole-converter run
+time").
 
 ## Use
 
@@ -114,7 +123,7 @@ the behavioural model on a 2,048-point coherent sine.
 | Target | What it runs | Time |
 |---|---|---|
 | `make` | xschem netlists, macro netlist, Verilator library of the control, golden vectors | under a minute |
-| `make tran` | whole converter, step test, a warm-up and eight conversions, one corner | about 13 minutes on one core beside other runs |
+| `make tran` | whole converter, step test, a warm-up and eight conversions, one corner | about 14 minutes on one core beside other runs |
 | `make wake` | power-down, release, five conversions | about 7 minutes |
 | `make layout` | the DAC array's GDS from layout/dac_array.tcl | seconds |
 | `make rules` | own checks of LU.b and the wide-line spaces on that GDS (needs PYTHON_EXE with klayout) | seconds |

@@ -8,10 +8,10 @@ the common mode or ground.
 
 An attenuation group of 18 units on each side samples on its own input and goes to
 ground after the sample, so the sample shrinks by the same kind of ratio as every DAC
-move and the whole input range converts. The transfer has a gain of about 0.96: plus and
-minus 1.0 V give codes 1002 and 21 (22 at slow), and the steps at 768, 512 and 256
-sit near +522, 0 and -522 mV (tran bench of the full signoff run of commit cb0c75e,
-schematic, 2026-12-25).
+move and the whole input range converts. The transfer has a gain of about 0.97: plus and
+minus 1.0 V give codes 1006 and 17 at typical (1005 and 18 at slow, 1008 and 16 at
+fast), and the steps at 768, 512 and 256 sit near +517, 0 and -517 mV (tran bench of the
+full signoff run of commit 7080f12, extracted array, 2026-12-25).
 
 ## Operation
 
@@ -47,18 +47,24 @@ CVref^2 for the reset, 42.42 CVref^2 in all with ideal capacitors. The conventio
 scheme needs 1363.33 CVref^2 with 2048 units against 512 here. With the attenuation
 groups, 2.9% top-plate and 1% bottom-plate parasitic the model gives 46.22 CVref^2. The
 groups draw from the inputs and ground only. The tran bench of the full signoff run of
-commit cb0c75e measured 48.8, 47.5 and 71.4 CVref^2 at typical, slow and fast over the
-eight held inputs after one warm-up conversion (schematic), the last one raised by
-driver leakage from vcm. The reset cost is the
-reason the reference-energy row (15 CVref^2, stretch) is not met (doc/failures.md).
+commit 7080f12 measured 66.0, 63.1 and 89.6 CVref^2 at typical, slow and fast over the
+eight held inputs after one warm-up conversion, with the extracted array and in units of
+its extracted unit (9.37 fF at typical). On the schematic with its estimated wire loads
+the same bench gave 48.8, 47.5 and 71.4 (commit cb0c75e): the drawn array's bottom-plate
+wiring, 8 to 13% of each large group to ground, is charged on every move. The fast
+figure is raised further by driver leakage from vcm. The reset cost is the reason the
+reference-energy row (15 CVref^2, stretch) is not met (doc/failures.md).
 
 ![Reference energy by phase, golden model](energy_by_phase.png)
 
-The behavioural model with parameters from the block runs at each corner gives 59.80,
-59.43 and 59.28 dB SNDR at typical, slow and fast for a -1 dBFS tone near Nyquist, the
-worst of 30 comparator mismatch samples, and a DNL of 0.148, 0.243 and 0.145 LSB at the
-95th percentile and 0.175, 0.291 and 0.179 LSB worst over 150 capacitor seeds (model
-bench in the full signoff run of commit cb0c75e, 2026-12-25). The plots
+The behavioural model takes its parameters from block runs at each corner: from the
+extracted array the unit, each group's capacitance onto its own top and onto the other
+top, and each top's wiring; the comparator's and the switch's loads, and the coupling
+between the tops through the array and through the comparator once it has fired. It
+gives 59.94, 59.65 and 59.36 dB SNDR at typical, slow and fast for a -1 dBFS tone near
+Nyquist, the worst of 30 comparator mismatch samples, and a DNL of 0.177, 0.252 and 0.173
+LSB at the 95th percentile and 0.217, 0.294 and 0.216 LSB worst over 150 capacitor seeds
+(model bench in the full signoff run of commit 7080f12, 2026-12-25). The plots
 are drawn by scripts/plots.py (it needs matplotlib): the energy by phase from the golden
 model with the groups and the schematic's parasitics, and the spectrum from the
 behavioural model with its default parameters and seed 1, which gives 59.0 dB.

@@ -317,6 +317,12 @@ bounds. The rows are set by agree (16 to 17 minutes a corner) and tran (14 to 15
 tran run still takes 14 minutes on one core against the aim of 10, and the CPU time is
 still over the aim of 2 hours: on a machine of 2 cores CI would take about 90 minutes.
 
+With the drawn array, its own configuration and the layout checks, the full run of
+commit 7080f12 took 30.2 minutes on 8 cores and 178 minutes of CPU time with nothing
+else on the machine (`.ci/run` in a clean clone, 2026-12-25). The array's own run takes
+under a minute, and the extraction adds seconds to each run of the macro. The aims of
+30 minutes and 2 CPU hours are not met; the remaining levers are the same.
+
 ## DAC array layout against its plan
 
 The first drawing of layout/dac_array.tcl met four faults of the plan (2026-12-25,
