@@ -388,3 +388,10 @@ where the model gives 512 and 511. The transistors' step at mid-scale at fast wa
 before the array was drawn (512 and 510 in the full run of cb0c75e) and is not in the
 model, whose comparator offset comes from one nominal run at four common modes. The row
 stays in signoff/pending with 2 LSB at fast, after the three attempts above.
+
+Two causes of that step are ruled out at fast. The nominal offset run gives 0.01 mV at
+every common mode. In a deck of the comparator alone, its inputs floating on 2.48 pF
+each and fired once with 0.5 mV either way, the decision left under 0.001 mV of
+differential kickback on the inputs, and 0.23 mV of common-mode kickback (ngspice on
+the netlists of the agree bench at fast from the run of 7080f12, 2026-12-25). The cause
+is still open.
