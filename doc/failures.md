@@ -393,5 +393,17 @@ Two causes of that step are ruled out at fast. The nominal offset run gives 0.01
 every common mode. In a deck of the comparator alone, its inputs floating on 2.48 pF
 each and fired once with 0.5 mV either way, the decision left under 0.001 mV of
 differential kickback on the inputs, and 0.23 mV of common-mode kickback (ngspice on
-the netlists of the agree bench at fast from the run of 7080f12, 2026-12-25). The cause
-is still open.
+the netlists of the agree bench at fast from the run of 7080f12, 2026-12-25).
+
+A run of tran with the tops saved (a copy of the deck that writes both tops and the
+comparator clock, `signoff sim` at fast and typical on commit c300197, extracted array)
+points at the D1 lift instead. Reading the differential 1 ns before each decision of the
+conversions of plus and minus 1 mV, the lift of the lower side by vcm moves the tops by
+480.5 mV at fast, while the binary steps after it add up to 1.3 to 1.7 mV more than that
+less one LSB step: the lift is 0.85 and 1.29 mV short, 0.45 to 0.7 LSB. At typical it is
+0.19 and 0.30 mV short. Every later move also uses vcm, so a vcm that sags only while
+most plates sit on it would do this: at fast and 85 C the drivers' off devices leak
+from the plates held at vcm, through the bench's 100 ohm vcm source. The model holds
+vcm ideal, which fits its 2 LSB at fast. Measuring vcm at the macro's pin through a
+conversion at fast is the next step, then less leakage in the drivers or local
+decoupling of vcm, and vcm's source impedance in the model.
