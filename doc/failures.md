@@ -399,9 +399,9 @@ A run of tran with the tops saved (a copy of the deck that writes both tops and 
 comparator clock, `signoff sim` at fast and typical on commit c300197, extracted array)
 points at the D1 lift instead. Reading the differential 1 ns before each decision of the
 conversions of plus and minus 1 mV, the lift of the lower side by vcm moves the tops by
-480.5 mV at fast, while the binary steps after it add up to 1.3 to 1.7 mV more than that
-less one LSB step: the lift is 0.85 and 1.29 mV short, 0.45 to 0.7 LSB. At typical it is
-0.19 and 0.30 mV short. Every later move also uses vcm, so a vcm that sags only while
+480.5 mV at fast, and the binary steps after it plus one more LSB step add up to 0.85
+and 1.29 mV more than that: the lift is short by 0.45 to 0.7 LSB. At typical it is short
+by 0.19 and 0.30 mV. Every later move also uses vcm, so a vcm that sags only while
 most plates sit on it would do this: at fast and 85 C the drivers' off devices leak
 from the plates held at vcm, through the bench's 100 ohm vcm source. The model holds
 vcm ideal, which fits its 2 LSB at fast. Measuring vcm at the macro's pin through a
