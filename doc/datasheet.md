@@ -94,7 +94,8 @@ edge. The extraction replaces the schematic of the array in every whole-converte
 | wiring between a unit's own plates, fF a unit | 0.35 | 0.35 |
 | coupling between the tops, fF | 1.1 | |
 
-These come from `signoff extract` of the drawn array (extracted layout, 2026-12-25). Its
+These come from `signoff extract signoff/dac_array.toml` of the layout of commit 616474c,
+unchanged since (extracted layout, 2026-12-25). Its
 own row, the P/N top-plate ratio mismatch, is 0.031 to 0.037% across the corners, the
 array's own top parasitic is 4.0 to 5.0 units a side, and the group furthest from its unit
 count is crest, 1.988 units for 2 (0.58%), with pm4 at 63.93 units the largest error in
