@@ -190,9 +190,8 @@ def figure(text, name):
 # ---------------------------------------------------------------------------
 # block runs
 
-P_NETS = ("pm4", "pm5", "pm6", "pm7", "pm8", "pm9", "pm10", "pl4", "pl5", "pl6", "pl7", "pl8", "pl9",
-          "pl10", "crest", "pa")
-N_NETS = ("nm", "nl", "na")
+# bottom nets of each side, as the model groups them
+P_NETS, N_NETS = (tuple(side) for side in adc.groups(adc.BITS, adc.GROUP))
 
 
 def array_groups(values):
