@@ -28,14 +28,8 @@ build/xschem/%.spice: xschem/%.sch xschem/xschemrc
 	$(XSCHEM) -o build/xschem $<
 	@test -s $@ || { echo "xschem wrote no netlist for $*"; exit 1; }
 
-# typed out by their generators, committed beside them
+# the array is typed out by its generator and committed beside it
 xschem/dac_array.sch: xschem/gen_dac_array.py
-	$(PYTHON) $< > $@
-
-xschem/bootswitch.sch xschem/drv.sch: xschem/%.sch: xschem/gen/%.py xschem/gen/schematic.py
-	cd xschem/gen && $(PYTHON) $*.py > ../$*.sch
-
-xschem/comparator.sch: xschem/gen/comparator.py xschem/gen/comparator_sizes.json
 	$(PYTHON) $< > $@
 
 spice/daptwostep.spice: spice/gen_daptwostep.py

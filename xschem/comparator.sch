@@ -4,161 +4,261 @@ K {}
 V {}
 S {}
 E {}
-T {typed out by xschem/gen/comparator.py, do not edit} 50 -1000 0 0 0.3 0.3 {}
-C {ipin.sym} 50 -900 0 0 {name=P1 lab=inp}
-C {ipin.sym} 50 -870 0 0 {name=P2 lab=inn}
-C {ipin.sym} 50 -840 0 0 {name=P3 lab=clk}
-C {opin.sym} 50 -810 0 0 {name=P4 lab=outp}
-C {opin.sym} 50 -780 0 0 {name=P5 lab=outn}
-C {iopin.sym} 50 -750 0 0 {name=P6 lab=vdd}
-C {iopin.sym} 50 -720 0 0 {name=P7 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 -400 0 0 {name=M1 l=0.7u w=24u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 220 -430 0 1 {name=p1 lab=dp}
-C {lab_pin.sym} 180 -400 0 0 {name=p2 lab=inp}
-C {lab_pin.sym} 220 -370 0 1 {name=p3 lab=tail}
-C {lab_pin.sym} 220 -400 0 1 {name=p4 lab=vss}
-T {input pair, 24 / 0.7 ng 6} 260 -365 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 -400 0 0 {name=M2 l=0.7u w=24u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 520 -430 0 1 {name=p5 lab=dn}
-C {lab_pin.sym} 480 -400 0 0 {name=p6 lab=inn}
-C {lab_pin.sym} 520 -370 0 1 {name=p7 lab=tail}
-C {lab_pin.sym} 520 -400 0 1 {name=p8 lab=vss}
-T {24 / 0.7 ng 6} 560 -365 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 350 -250 0 0 {name=M0 l=4u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 370 -280 0 1 {name=p9 lab=tail}
-C {lab_pin.sym} 330 -250 0 0 {name=p10 lab=clk}
-C {lab_pin.sym} 370 -220 0 1 {name=p11 lab=vss}
-C {lab_pin.sym} 370 -250 0 1 {name=p12 lab=vss}
-T {long tail limits the first-stage current, 0.3 / 4} 410 -215 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 -600 0 0 {name=M3 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 220 -630 0 1 {name=p13 lab=vdd}
-C {lab_pin.sym} 180 -600 0 0 {name=p14 lab=clk}
-C {lab_pin.sym} 220 -570 0 1 {name=p15 lab=dp}
-C {lab_pin.sym} 220 -600 0 1 {name=p16 lab=vdd}
-T {precharge, 0.3 / 0.13} 260 -565 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 500 -600 0 0 {name=M4 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 520 -630 0 1 {name=p17 lab=vdd}
-C {lab_pin.sym} 480 -600 0 0 {name=p18 lab=clk}
-C {lab_pin.sym} 520 -570 0 1 {name=p19 lab=dn}
-C {lab_pin.sym} 520 -600 0 1 {name=p20 lab=vdd}
-T {0.3 / 0.13} 560 -565 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -750 0 0 {name=M11 l=0.6u w=2.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1020 -780 0 1 {name=p21 lab=vdd}
-C {lab_pin.sym} 980 -750 0 0 {name=p22 lab=clkb}
-C {lab_pin.sym} 1020 -720 0 1 {name=p23 lab=top}
-C {lab_pin.sym} 1020 -750 0 1 {name=p24 lab=vdd}
-T {latch tail, sets the handover where the PMOS threshold is high (slow, cold), 2.4 / 0.6} 1060 -715 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 -600 0 0 {name=M5 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 920 -630 0 1 {name=p25 lab=top}
-C {lab_pin.sym} 880 -600 0 0 {name=p26 lab=outn}
-C {lab_pin.sym} 920 -570 0 1 {name=p27 lab=outp}
-C {lab_pin.sym} 920 -600 0 1 {name=p28 lab=vdd}
-T {latch, small so that the outputs leave ground soon after the handover, 0.5 / 0.5} 960 -565 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1150 -600 0 0 {name=M6 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1170 -630 0 1 {name=p29 lab=top}
-C {lab_pin.sym} 1130 -600 0 0 {name=p30 lab=outp}
-C {lab_pin.sym} 1170 -570 0 1 {name=p31 lab=outn}
-C {lab_pin.sym} 1170 -600 0 1 {name=p32 lab=vdd}
-T {0.5 / 0.5} 1210 -565 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 -400 0 0 {name=M7 l=0.3u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 920 -430 0 1 {name=p33 lab=outp}
-C {lab_pin.sym} 880 -400 0 0 {name=p34 lab=outn}
-C {lab_pin.sym} 920 -370 0 1 {name=p35 lab=vss}
-C {lab_pin.sym} 920 -400 0 1 {name=p36 lab=vss}
-T {latch, small for the same reason, 0.5 / 0.3} 960 -365 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1150 -400 0 0 {name=M8 l=0.3u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1170 -430 0 1 {name=p37 lab=outn}
-C {lab_pin.sym} 1130 -400 0 0 {name=p38 lab=outp}
-C {lab_pin.sym} 1170 -370 0 1 {name=p39 lab=vss}
-C {lab_pin.sym} 1170 -400 0 1 {name=p40 lab=vss}
-T {0.5 / 0.3} 1210 -365 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 750 -250 0 0 {name=M9 l=3u w=0.9u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 770 -280 0 1 {name=p41 lab=outp}
-C {lab_pin.sym} 730 -250 0 0 {name=p42 lab=dp}
-C {lab_pin.sym} 770 -220 0 1 {name=p43 lab=vss}
-C {lab_pin.sym} 770 -250 0 1 {name=p44 lab=vss}
-T {output reset and latch input, long so that the outputs stay low until dp/dn have fallen 0.2 to 0.35 V, 0.9 / 3} 810 -215 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1350 -250 0 0 {name=M10 l=3u w=0.9u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1370 -280 0 1 {name=p45 lab=outn}
-C {lab_pin.sym} 1330 -250 0 0 {name=p46 lab=dn}
-C {lab_pin.sym} 1370 -220 0 1 {name=p47 lab=vss}
-C {lab_pin.sym} 1370 -250 0 1 {name=p48 lab=vss}
-T {0.9 / 3} 1410 -215 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2300 -600 0 0 {name=M15 l=0.13u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2320 -630 0 1 {name=p49 lab=vdd}
-C {lab_pin.sym} 2280 -600 0 0 {name=p50 lab=dp}
-C {lab_pin.sym} 2320 -570 0 1 {name=p51 lab=ap}
-C {lab_pin.sym} 2320 -600 0 1 {name=p52 lab=vdd}
-T {latch supply gated by dp/dn, hands over early where the PMOS threshold is low and the tail sits high (fast), 8 / 0.13} 2360 -565 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3000 -600 0 0 {name=M16 l=0.13u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 3020 -630 0 1 {name=p53 lab=vdd}
-C {lab_pin.sym} 2980 -600 0 0 {name=p54 lab=dn}
-C {lab_pin.sym} 3020 -570 0 1 {name=p55 lab=an}
-C {lab_pin.sym} 3020 -600 0 1 {name=p56 lab=vdd}
-T {8 / 0.13} 3060 -565 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2300 -400 0 0 {name=M17 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2320 -430 0 1 {name=p57 lab=ap}
-C {lab_pin.sym} 2280 -400 0 0 {name=p58 lab=outn}
-C {lab_pin.sym} 2320 -370 0 1 {name=p59 lab=outp}
-C {lab_pin.sym} 2320 -400 0 1 {name=p60 lab=vdd}
-T {cross-coupled, cuts the losing side's supply, 0.5 / 0.13} 2360 -365 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3000 -400 0 0 {name=M18 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 3020 -430 0 1 {name=p61 lab=an}
-C {lab_pin.sym} 2980 -400 0 0 {name=p62 lab=outp}
-C {lab_pin.sym} 3020 -370 0 1 {name=p63 lab=outn}
-C {lab_pin.sym} 3020 -400 0 1 {name=p64 lab=vdd}
-T {0.5 / 0.13} 3060 -365 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 700 -800 0 0 {name=M12 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 720 -830 0 1 {name=p65 lab=vdd}
-C {lab_pin.sym} 680 -800 0 0 {name=p66 lab=clk}
-C {lab_pin.sym} 720 -770 0 1 {name=p67 lab=clkb}
-C {lab_pin.sym} 720 -800 0 1 {name=p68 lab=vdd}
-T {clock inverter, 0.3 / 0.13} 760 -765 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 700 -650 0 0 {name=M13 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 720 -680 0 1 {name=p69 lab=clkb}
-C {lab_pin.sym} 680 -650 0 0 {name=p70 lab=clk}
-C {lab_pin.sym} 720 -620 0 1 {name=p71 lab=vss}
-C {lab_pin.sym} 720 -650 0 1 {name=p72 lab=vss}
-T {clock inverter, 0.15 / 0.13} 760 -615 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1500 -700 0 0 {name=C1 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 1500 -730 0 0 {name=p73 lab=dp}
-C {lab_pin.sym} 1500 -670 0 0 {name=p74 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1560 -700 0 0 {name=C2 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 1560 -730 0 0 {name=p75 lab=dn}
-C {lab_pin.sym} 1560 -670 0 0 {name=p76 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1620 -700 0 0 {name=C3 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 1620 -730 0 0 {name=p77 lab=outp}
-C {lab_pin.sym} 1620 -670 0 0 {name=p78 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1680 -700 0 0 {name=C4 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 1680 -730 0 0 {name=p79 lab=outn}
-C {lab_pin.sym} 1680 -670 0 0 {name=p80 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1740 -700 0 0 {name=C5 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 1740 -730 0 0 {name=p81 lab=tail}
-C {lab_pin.sym} 1740 -670 0 0 {name=p82 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1800 -700 0 0 {name=C6 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 1800 -730 0 0 {name=p83 lab=top}
-C {lab_pin.sym} 1800 -670 0 0 {name=p84 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1860 -700 0 0 {name=C7 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 1860 -730 0 0 {name=p85 lab=clkb}
-C {lab_pin.sym} 1860 -670 0 0 {name=p86 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1920 -700 0 0 {name=C8 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 1920 -730 0 0 {name=p87 lab=inp}
-C {lab_pin.sym} 1920 -670 0 0 {name=p88 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1980 -700 0 0 {name=C9 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 1980 -730 0 0 {name=p89 lab=inn}
-C {lab_pin.sym} 1980 -670 0 0 {name=p90 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 2040 -700 0 0 {name=C14 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 2040 -730 0 0 {name=p91 lab=ap}
-C {lab_pin.sym} 2040 -670 0 0 {name=p92 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 2100 -700 0 0 {name=C15 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 2100 -730 0 0 {name=p93 lab=an}
-C {lab_pin.sym} 2100 -670 0 0 {name=p94 lab=vss}
-T {estimated wire loads} 1500 -780 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 200 -150 0 0 {name=C10 model=cap_cmim w=5u l=5u m=1 spiceprefix=X}
-C {lab_pin.sym} 200 -180 0 0 {name=p95 lab=dp}
-C {lab_pin.sym} 200 -120 0 0 {name=p96 lab=vss}
-T {integration capacitance, sets noise, 5 x 5} 230 -150 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 500 -150 0 0 {name=C11 model=cap_cmim w=5u l=5u m=1 spiceprefix=X}
-C {lab_pin.sym} 500 -180 0 0 {name=p97 lab=dn}
-C {lab_pin.sym} 500 -120 0 0 {name=p98 lab=vss}
-T {5 x 5} 530 -150 0 0 0.2 0.2 {}
+T {Double-tail comparator} 0 -720 0 0 0.5 0.5 {}
+T {clk low precharges dp and dn to vdd and holds outp and outn at ground through M9 and M10.
+clk high lets the pair discharge dp and dn, and the latch decides once they have fallen.} 0 -670 0 0 0.25 0.25 {}
+T {clock inverter} 200 -520 0 0 0.2 0.2 {}
+T {wire} 275 -335 0 0 0.2 0.2 {}
+T {precharge, small} 360 -245 0 0 0.2 0.2 {}
+T {input pair, wide and
+long for offset} 340 -85 0 0 0.2 0.2 {}
+T {long tail limits the
+first-stage current} 440 182 0 0 0.2 0.2 {}
+T {wire} 165 52 0 0 0.2 0.2 {}
+T {wire} 165 272 0 0 0.2 0.2 {}
+T {wire} 255 112 0 0 0.2 0.2 {}
+T {integration capacitance, sets noise} 640 -230 0 0 0.2 0.2 {}
+T {as C10} 735 45 0 0 0.2 0.2 {}
+T {wire} 815 -135 0 0 0.2 0.2 {}
+T {wire} 815 2 0 0 0.2 0.2 {}
+T {latch supply gated by dp, hands over early where the PMOS
+threshold is low and the tail sits high (fast)} 1000 -580 0 0 0.2 0.2 {}
+T {cross-coupled, cuts the
+losing side's supply} 850 -375 0 0 0.2 0.2 {}
+T {output reset and latch input, long so that the
+outputs stay low until dp/dn have fallen 0.2 to 0.35 V} 1010 -185 0 0 0.2 0.2 {}
+T {wire} 1235 -348 0 0 0.2 0.2 {}
+T {latch tail, sets the handover where the
+PMOS threshold is high (slow, cold)} 1460 -580 0 0 0.2 0.2 {}
+T {wire} 1615 -348 0 0 0.2 0.2 {}
+T {latch, small so that the outputs
+leave ground soon after the handover} 1680 -380 0 0 0.2 0.2 {}
+T {latch, small for
+the same reason} 1720 -200 0 0 0.2 0.2 {}
+T {wire} 1965 -248 0 0 0.2 0.2 {}
+T {as M15} 1180 -10 0 0 0.2 0.2 {}
+T {as M17} 1040 135 0 0 0.2 0.2 {}
+T {as M9} 1010 240 0 0 0.2 0.2 {}
+T {wire} 1235 112 0 0 0.2 0.2 {}
+T {as M5} 1590 100 0 0 0.2 0.2 {}
+T {as M7} 1720 260 0 0 0.2 0.2 {}
+T {wire} 1965 212 0 0 0.2 0.2 {}
+N 0 -260 100 -260 {lab=clk}
+N 100 -260 240 -260 {lab=clk}
+N 240 -260 660 -260 {lab=clk}
+N 240 -260 240 -160 {lab=clk}
+N 240 -160 280 -160 {lab=clk}
+N 660 -260 660 -160 {lab=clk}
+N 660 -160 620 -160 {lab=clk}
+N 100 -440 100 -340 {lab=clk}
+N 100 -340 100 -260 {lab=clk}
+N 140 -410 140 -390 {lab=clkb}
+N 140 -390 140 -370 {lab=clkb}
+N 140 -390 200 -390 {lab=clkb}
+N 200 -390 260 -390 {lab=clkb}
+N 0 0 150 0 {lab=inp}
+N 150 0 280 0 {lab=inp}
+N 0 220 150 220 {lab=inn}
+N 150 220 680 220 {lab=inn}
+N 680 220 680 0 {lab=inn}
+N 680 0 620 0 {lab=inn}
+N 320 30 320 60 {lab=tail}
+N 320 60 400 60 {lab=tail}
+N 400 60 580 60 {lab=tail}
+N 580 30 580 60 {lab=tail}
+N 400 60 400 90 {lab=tail}
+N 320 60 240 60 {lab=tail}
+N 320 -130 320 -100 {lab=dp}
+N 320 -100 320 -30 {lab=dp}
+N 320 -100 720 -100 {lab=dp}
+N 720 -100 800 -100 {lab=dp}
+N 800 -100 980 -100 {lab=dp}
+N 980 -100 980 -250 {lab=dp}
+N 980 -250 980 -450 {lab=dp}
+N 980 -450 1060 -450 {lab=dp}
+N 980 -250 1160 -250 {lab=dp}
+N 580 -130 580 -50 {lab=dn}
+N 580 -50 580 -30 {lab=dn}
+N 580 -50 720 -50 {lab=dn}
+N 720 -50 800 -50 {lab=dn}
+N 800 -50 920 -50 {lab=dn}
+N 920 -50 920 10 {lab=dn}
+N 920 10 1060 10 {lab=dn}
+N 920 10 920 210 {lab=dn}
+N 920 210 1160 210 {lab=dn}
+N 1100 -420 1100 -400 {lab=ap}
+N 1100 -400 1100 -380 {lab=ap}
+N 1100 -400 1220 -400 {lab=ap}
+N 1500 -420 1500 -400 {lab=top}
+N 1500 -400 1500 -380 {lab=top}
+N 1500 -400 1600 -400 {lab=top}
+N 1100 -320 1100 -300 {lab=outp}
+N 1500 -320 1500 -300 {lab=outp}
+N 1200 -280 1200 -300 {lab=outp}
+N 1830 -280 1830 -300 {lab=outp}
+N 1100 -300 1200 -300 {lab=outp}
+N 1200 -300 1500 -300 {lab=outp}
+N 1500 -300 1830 -300 {lab=outp}
+N 1830 -300 1950 -300 {lab=outp}
+N 1950 -300 2110 -300 {lab=outp}
+N 1100 40 1100 60 {lab=an}
+N 1100 60 1100 80 {lab=an}
+N 1100 60 1220 60 {lab=an}
+N 1100 140 1100 160 {lab=outn}
+N 1500 140 1500 160 {lab=outn}
+N 1200 180 1200 160 {lab=outn}
+N 1830 180 1830 160 {lab=outn}
+N 1100 160 1200 160 {lab=outn}
+N 1200 160 1500 160 {lab=outn}
+N 1500 160 1830 160 {lab=outn}
+N 1830 160 1950 160 {lab=outn}
+N 1950 160 2110 160 {lab=outn}
+N 140 -470 140 -490 {lab=vdd}
+N 140 -440 160 -440 {lab=vdd}
+N 140 -310 140 -290 {lab=vss}
+N 140 -340 160 -340 {lab=vss}
+N 260 -330 260 -310 {lab=vss}
+N 320 -190 320 -210 {lab=vdd}
+N 320 -160 340 -160 {lab=vdd}
+N 580 -190 580 -210 {lab=vdd}
+N 580 -160 560 -160 {lab=vdd}
+N 320 0 340 0 {lab=vss}
+N 580 0 560 0 {lab=vss}
+N 360 120 340 120 {lab=clk}
+N 400 150 400 170 {lab=vss}
+N 400 120 420 120 {lab=vss}
+N 240 120 240 140 {lab=vss}
+N 150 60 150 80 {lab=vss}
+N 150 280 150 300 {lab=vss}
+N 720 -160 720 -180 {lab=vss}
+N 800 -160 800 -180 {lab=vss}
+N 720 10 720 30 {lab=vss}
+N 800 10 800 30 {lab=vss}
+N 1100 -480 1100 -500 {lab=vdd}
+N 1100 -450 1120 -450 {lab=vdd}
+N 1100 -350 1120 -350 {lab=vdd}
+N 1060 -350 1040 -350 {lab=outn}
+N 1220 -340 1220 -320 {lab=vss}
+N 1500 -480 1500 -500 {lab=vdd}
+N 1500 -450 1520 -450 {lab=vdd}
+N 1460 -450 1440 -450 {lab=clkb}
+N 1600 -340 1600 -320 {lab=vss}
+N 1500 -350 1520 -350 {lab=vdd}
+N 1460 -350 1440 -350 {lab=outn}
+N 1200 -220 1200 -200 {lab=vss}
+N 1200 -250 1220 -250 {lab=vss}
+N 1790 -250 1770 -250 {lab=outn}
+N 1830 -220 1830 -200 {lab=vss}
+N 1830 -250 1850 -250 {lab=vss}
+N 1950 -240 1950 -220 {lab=vss}
+N 1100 -20 1100 -40 {lab=vdd}
+N 1100 10 1120 10 {lab=vdd}
+N 1100 110 1120 110 {lab=vdd}
+N 1060 110 1040 110 {lab=outp}
+N 1220 120 1220 140 {lab=vss}
+N 1500 80 1500 60 {lab=top}
+N 1500 110 1520 110 {lab=vdd}
+N 1460 110 1440 110 {lab=outp}
+N 1200 240 1200 260 {lab=vss}
+N 1200 210 1220 210 {lab=vss}
+N 1790 210 1770 210 {lab=outp}
+N 1830 240 1830 260 {lab=vss}
+N 1830 210 1850 210 {lab=vss}
+N 1950 220 1950 240 {lab=vss}
+C {ipin.sym} 0 0 0 0 {name=P1 lab=inp}
+C {ipin.sym} 0 220 0 0 {name=P2 lab=inn}
+C {ipin.sym} 0 -260 0 0 {name=P3 lab=clk}
+C {opin.sym} 2110 -300 0 0 {name=P4 lab=outp}
+C {opin.sym} 2110 160 0 0 {name=P5 lab=outn}
+C {iopin.sym} 0 -560 0 0 {name=P6 lab=vdd}
+C {iopin.sym} 0 360 0 0 {name=P7 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 0 0 0 {name=M1 l=0.7u w=24u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 0 0 1 {name=M2 l=0.7u w=24u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 380 120 0 0 {name=M0 l=4u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 -160 0 0 {name=M3 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 -160 0 1 {name=M4 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1480 -450 0 0 {name=M11 l=0.6u w=2.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1480 -350 0 0 {name=M5 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1480 110 0 0 {name=M6 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1810 -250 0 0 {name=M7 l=0.3u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1810 210 0 0 {name=M8 l=0.3u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1180 -250 0 0 {name=M9 l=3u w=0.9u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1180 210 0 0 {name=M10 l=3u w=0.9u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1080 -450 0 0 {name=M15 l=0.13u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1080 10 0 0 {name=M16 l=0.13u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1080 -350 0 0 {name=M17 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1080 110 0 0 {name=M18 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 120 -440 0 0 {name=M12 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 120 -340 0 0 {name=M13 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 800 -130 2 0 {name=C1 model=cparasitic C=2f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 800 -20 0 0 {name=C2 model=cparasitic C=2f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 1950 -270 0 0 {name=C3 model=cparasitic C=2f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 1950 190 0 0 {name=C4 model=cparasitic C=2f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 240 90 0 0 {name=C5 model=cparasitic C=1f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 1600 -370 0 0 {name=C6 model=cparasitic C=1f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 260 -360 0 0 {name=C7 model=cparasitic C=1f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 150 30 0 0 {name=C8 model=cparasitic C=2f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 150 250 0 0 {name=C9 model=cparasitic C=2f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 1220 -370 0 0 {name=C14 model=cparasitic C=1f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 1220 90 0 0 {name=C15 model=cparasitic C=1f spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 720 -130 2 0 {name=C10 model=cap_cmim w=5u l=5u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 720 -20 0 0 {name=C11 model=cap_cmim w=5u l=5u m=1 spiceprefix=X}
+C {lab_wire.sym} 200 -390 0 0 {name=l1 lab=clkb}
+C {lab_wire.sym} 400 60 0 0 {name=l2 lab=tail}
+C {lab_wire.sym} 720 -100 0 0 {name=l3 lab=dp}
+C {lab_wire.sym} 720 -50 0 0 {name=l4 lab=dn}
+C {lab_wire.sym} 1100 -400 0 0 {name=l5 lab=ap}
+C {lab_wire.sym} 1500 -400 0 0 {name=l6 lab=top}
+C {lab_wire.sym} 1100 60 0 0 {name=l7 lab=an}
+C {lab_pin.sym} 140 -490 0 1 {name=l8 lab=vdd}
+C {lab_pin.sym} 160 -440 0 1 {name=l9 lab=vdd}
+C {lab_pin.sym} 140 -290 0 1 {name=l10 lab=vss}
+C {lab_pin.sym} 160 -340 0 1 {name=l11 lab=vss}
+C {lab_pin.sym} 260 -310 0 1 {name=l12 lab=vss}
+C {lab_pin.sym} 320 -210 0 1 {name=l13 lab=vdd}
+C {lab_pin.sym} 340 -160 0 1 {name=l14 lab=vdd}
+C {lab_pin.sym} 580 -210 0 0 {name=l15 lab=vdd}
+C {lab_pin.sym} 560 -160 0 0 {name=l16 lab=vdd}
+C {lab_pin.sym} 340 0 0 1 {name=l17 lab=vss}
+C {lab_pin.sym} 560 0 0 0 {name=l18 lab=vss}
+C {lab_pin.sym} 340 120 0 0 {name=l19 lab=clk}
+C {lab_pin.sym} 400 170 0 1 {name=l20 lab=vss}
+C {lab_pin.sym} 420 120 0 1 {name=l21 lab=vss}
+C {lab_pin.sym} 240 140 0 1 {name=l22 lab=vss}
+C {lab_pin.sym} 150 80 0 1 {name=l23 lab=vss}
+C {lab_pin.sym} 150 300 0 1 {name=l24 lab=vss}
+C {lab_pin.sym} 720 -180 0 1 {name=l25 lab=vss}
+C {lab_pin.sym} 800 -180 0 1 {name=l26 lab=vss}
+C {lab_pin.sym} 720 30 0 1 {name=l27 lab=vss}
+C {lab_pin.sym} 800 30 0 1 {name=l28 lab=vss}
+C {lab_pin.sym} 1100 -500 0 1 {name=l29 lab=vdd}
+C {lab_pin.sym} 1120 -450 0 1 {name=l30 lab=vdd}
+C {lab_pin.sym} 1120 -350 0 1 {name=l31 lab=vdd}
+C {lab_pin.sym} 1040 -350 0 0 {name=l32 lab=outn}
+C {lab_pin.sym} 1220 -320 0 1 {name=l33 lab=vss}
+C {lab_pin.sym} 1500 -500 0 1 {name=l34 lab=vdd}
+C {lab_pin.sym} 1520 -450 0 1 {name=l35 lab=vdd}
+C {lab_pin.sym} 1440 -450 0 0 {name=l36 lab=clkb}
+C {lab_pin.sym} 1600 -320 0 1 {name=l37 lab=vss}
+C {lab_pin.sym} 1520 -350 0 1 {name=l38 lab=vdd}
+C {lab_pin.sym} 1440 -350 0 0 {name=l39 lab=outn}
+C {lab_pin.sym} 1200 -200 0 1 {name=l40 lab=vss}
+C {lab_pin.sym} 1220 -250 0 1 {name=l41 lab=vss}
+C {lab_pin.sym} 1770 -250 0 0 {name=l42 lab=outn}
+C {lab_pin.sym} 1830 -200 0 1 {name=l43 lab=vss}
+C {lab_pin.sym} 1850 -250 0 1 {name=l44 lab=vss}
+C {lab_pin.sym} 1950 -220 0 1 {name=l45 lab=vss}
+C {lab_pin.sym} 1100 -40 0 1 {name=l46 lab=vdd}
+C {lab_pin.sym} 1120 10 0 1 {name=l47 lab=vdd}
+C {lab_pin.sym} 1120 110 0 1 {name=l48 lab=vdd}
+C {lab_pin.sym} 1040 110 0 0 {name=l49 lab=outp}
+C {lab_pin.sym} 1220 140 0 1 {name=l50 lab=vss}
+C {lab_pin.sym} 1500 60 0 1 {name=l51 lab=top}
+C {lab_pin.sym} 1520 110 0 1 {name=l52 lab=vdd}
+C {lab_pin.sym} 1440 110 0 0 {name=l53 lab=outp}
+C {lab_pin.sym} 1200 260 0 1 {name=l54 lab=vss}
+C {lab_pin.sym} 1220 210 0 1 {name=l55 lab=vss}
+C {lab_pin.sym} 1770 210 0 0 {name=l56 lab=outp}
+C {lab_pin.sym} 1830 260 0 1 {name=l57 lab=vss}
+C {lab_pin.sym} 1850 210 0 1 {name=l58 lab=vss}
+C {lab_pin.sym} 1950 240 0 1 {name=l59 lab=vss}

@@ -150,7 +150,7 @@ the behavioural model on a 2,048-point coherent sine.
 
 | Folder | Contents |
 |---|---|
-| xschem/ | leaf cells bootswitch, comparator, drv and dac_array, typed out from device tables by the scripts in xschem/gen and by gen_dac_array.py |
+| xschem/ | leaf cells bootswitch, comparator and drv, drawn in xschem with the reason for each size beside its device, and dac_array, typed out by gen_dac_array.py |
 | layout/ | the DAC array's layout, drawn by one Magic Tcl script (GDS under build/gds) |
 | spice/ | sar_core and the macro daptwostep (typed out by gen_daptwostep.py) |
 | rtl/ | conversion control sar_ctrl and its d_cosim wrapper |
