@@ -23,7 +23,7 @@ need_file $odb
 
 # design
 switch $measurement {
-  timing - power {
+  timing - power - sdf {
     need_file $::env(LIBERTY)
     need_file $::env(SDC)
     need_file $spef
@@ -57,16 +57,94 @@ if {$measurement eq "timing"} {
   figure hold_slack [worst_slack -min]
 }
 
-# power at 2.4 MHz
-# cmp toggles 0.1 times per clock period with a duty of one half, the timer's own
-# default, and pd stays low. The timer carries this through the logic to every net.
+# delays for the gate-level simulation
+if {$measurement eq "sdf"} {
+  write_sdf -no_timestamp -no_version -include_typ $::env(SDF_OUT)
+  figure sdf_cells [llength [get_cells *]]
+}
+
+# power at 2.4 MHz from the simulated switching
 if {$measurement eq "power"} {
-  set_power_activity -input -activity 0.1 -duty 0.5
-  set_power_activity -input_ports [get_ports pd] -activity 0 -duty 0
+  need_file $::env(VCD)
+  read_vcd -scope $::env(VCD_SCOPE) $::env(VCD)
+
+  sta::redirect_string_begin
+  report_activity_annotation
+  set annotation [sta::redirect_string_end]
+  puts $annotation
+  if {![regexp {vcd\s+(\d+)} $annotation -> annotated]} { set annotated 0 }
+  if {![regexp {unannotated\s+(\d+)} $annotation -> unannotated]} {
+    puts stderr "measure: no annotation count in '$annotation'"
+    exit 1
+  }
+  set pins [expr {$annotated + $unannotated}]
+  if {$pins == 0 || $annotated < 0.99 * $pins} {
+    puts stderr "measure: the activity file annotates $annotated of $pins pins"
+    exit 1
+  }
+  figure annotated_pins $annotated
+  figure pins $pins
+
   report_power -digits 6
-  set design [sta::design_power [sta::cmd_scene]]
+  set scene [sta::cmd_scene]
+  set design [sta::design_power $scene]
   puts "design power (internal switching leakage total, W): $design"
-  figure power_uw [expr {[lindex $design 3] * 1e6}]
+  set total [expr {[lindex $design 3] * 1e6}]
+  figure power_uw $total
+
+  # clock tree: every cell that drives a clock net
+  set clock_cells {}
+  foreach net [sta::find_all_clk_nets] {
+    foreach pin [get_pins -quiet -of_objects [get_nets [$net getName]] -filter "direction == output"] {
+      dict set clock_cells [get_full_name [get_cells -of_objects $pin]] 1
+    }
+  }
+  set clock_uw 0.0
+  foreach name [dict keys $clock_cells] {
+    set clock_uw [expr {$clock_uw + [lindex [sta::instance_power [get_cells $name] $scene] 3] * 1e6}]
+  }
+
+  # Each register's own power is split in two. Its clock part is the internal power
+  # left once D and Q are held still (at their simulated duty), and the rest is its
+  # data part, which goes to the selects or to the sequence state.
+  set registers {}
+  foreach cell [all_registers -cells] {
+    set name [get_full_name $cell]
+    if {![dict exists $clock_cells $name]} {
+      dict set registers $name [lindex [sta::instance_power $cell $scene] 3]
+    }
+  }
+  foreach name [dict keys $registers] {
+    set cell [get_cells $name]
+    foreach pin [concat [get_pins -of_objects $cell -filter "direction == output"] \
+                   [get_pins -quiet -of_objects $cell -filter "name == D"]] {
+      set_power_activity -pins $pin -activity 0 -duty [lindex [get_property $pin activity] 1]
+    }
+  }
+  set selects_uw 0.0
+  set sequence_uw 0.0
+  set select_count 0
+  dict for {name full} $registers {
+    set still [sta::instance_power [get_cells $name] $scene]
+    set clock_part [expr {[lindex $still 0] * 1e6}]
+    set data_part [expr {$full * 1e6 - $clock_part}]
+    set clock_uw [expr {$clock_uw + $clock_part}]
+    if {[regexp {^(level|sel)\[} $name]} {
+      set selects_uw [expr {$selects_uw + $data_part}]
+      incr select_count
+    } else {
+      set sequence_uw [expr {$sequence_uw + $data_part}]
+    }
+  }
+  if {$select_count == 0} {
+    puts stderr "measure: no driver select register found by the names level or sel"
+    exit 1
+  }
+  puts "clock cells [dict size $clock_cells], registers [dict size $registers], select registers $select_count"
+  figure power_clock_uw $clock_uw
+  figure power_selects_uw $selects_uw
+  figure power_sequence_uw $sequence_uw
+  figure power_rest_uw [expr {$total - $clock_uw - $selects_uw - $sequence_uw}]
 }
 
 # antenna rule on the final routing

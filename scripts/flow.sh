@@ -1,5 +1,5 @@
 #!/usr/bin/env bash
-# sar_ctrl through the OpenROAD flow: prints violations, slack at slow and fast, power_uw
+# sar_ctrl through the OpenROAD flow: prints violations, slack at slow and fast, power_uw and its parts
 set -euo pipefail
 
 root=$(cd "$(dirname "${BASH_SOURCE[0]}")/.." && pwd)
@@ -11,6 +11,8 @@ design=ihp-sg13g2/sar_ctrl/base
 results=$work/results/$design
 reports=$work/reports/$design
 sdc=$root/flow/constraint.sdc
+activity=$work/activity
+bench=$root/tests/logic/tb_sar_ctrl_activity.sv
 
 # Yosys's abc can hang on a long TMPDIR when TERM is unset.
 export TMPDIR=/tmp
@@ -29,10 +31,16 @@ flow_make() {
 [ -f "$FLOW_HOME/Makefile" ] || die "no OpenROAD flow at $FLOW_HOME"
 command -v openroad >/dev/null || die "openroad is not installed"
 command -v yosys >/dev/null || die "yosys is not installed"
+command -v iverilog >/dev/null || die "iverilog is not installed"
+[ -n "${PDK_ROOT:-}" ] || die "PDK_ROOT is not set"
+cell_models=$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
+for model in sg13g2_stdcell.v sg13g2_udp.v; do
+  [ -f "$cell_models/$model" ] || die "no cell model $cell_models/$model"
+done
 
 # fresh run
-rm -rf "$work/logs" "$work/objects" "$work/reports" "$work/results"
-mkdir -p "$work"
+rm -rf "$work/logs" "$work/objects" "$work/reports" "$work/results" "$activity"
+mkdir -p "$work" "$activity"
 start=$SECONDS
 if ! flow_make finish > "$work/flow.log" 2>&1; then
   tail -n 40 "$work/flow.log" >&2
@@ -90,18 +98,68 @@ antenna_count=$(printf "%.0f" "$antenna_count")
 # timing, one corner per session
 slow=$(measure slow MEASURE=timing LIBERTY="$slow_lib")
 fast=$(measure fast MEASURE=timing LIBERTY="$fast_lib")
-power=$(measure power MEASURE=power LIBERTY="$typical_lib")
+
+# switching activity
+# The routed netlist runs 32 conversions at typical delays, and its outputs must match
+# the RTL's at every half cycle. Icarus takes only plain cell delays from the SDF. It
+# stops at the top cell's wire delays (a port named hold reads as the keyword) and at
+# COND entries, so both are dropped. The wires add a few ps, and every conditional arc
+# also has a plain entry.
+measure sdf MEASURE=sdf LIBERTY="$typical_lib" SDF_OUT="$activity/typical.sdf" > /dev/null
+awk '
+  /^ \(VOLTAGE|^ \(PROCESS|^ \(TEMPERATURE/ { next }
+  /^ \(CELL$/ { held = $0; next }
+  held != "" { top = /CELLTYPE "sar_ctrl"/; if (!top) print held; held = "" }
+  top { if (/^ \)$/) top = 0; next }
+  /^ *\(COND / { getline; next }
+  /^  \(TIMINGCHECK/ { checks = 1; next }
+  checks { if (/^  \)$/) checks = 0; next }
+  { print }
+' "$activity/typical.sdf" > "$activity/cells.sdf"
+grep -q 'IOPATH' "$activity/cells.sdf" || die "no cell delays in $activity/cells.sdf"
+
+simulate() {
+  local name=$1
+  shift
+  iverilog -g2012 -o "$activity/$name.vvp" "$@" "$bench" > "$activity/${name}_build.log" 2>&1 \
+    || { tail -n 20 "$activity/${name}_build.log" >&2; die "the $name simulation does not compile"; }
+  (cd "$activity" && vvp -n "$name.vvp" "+vcd=$name.vcd" "+trace=$name.trace") \
+    > "$activity/$name.log" 2>&1 \
+    || { tail -n 20 "$activity/$name.log" >&2; die "the $name simulation failed"; }
+  grep -q '^conversions = 32$' "$activity/$name.log" || die "the $name simulation did not finish"
+  if grep -q 'SDF ERROR' "$activity/$name.log"; then
+    die "the $name simulation did not read every delay, see $activity/$name.log"
+  fi
+}
+simulate netlist -gspecify -DSDF='"cells.sdf"' "$results/6_final.v" \
+  "$cell_models/sg13g2_stdcell.v" "$cell_models/sg13g2_udp.v"
+simulate rtl "$root/rtl/sar_ctrl.sv"
+[ "$(wc -l < "$activity/rtl.trace")" -eq 792 ] || die "the RTL trace is incomplete"
+if ! cmp -s "$activity/rtl.trace" "$activity/netlist.trace"; then
+  diff "$activity/rtl.trace" "$activity/netlist.trace" | head -n 6 >&2
+  die "the routed netlist's outputs differ from the RTL's"
+fi
+
+power=$(measure power MEASURE=power LIBERTY="$typical_lib" \
+  VCD="$activity/netlist.vcd" VCD_SCOPE=tb_sar_ctrl_activity/dut)
 
 setup_slow=$(value setup_slack "$slow")
 hold_slow=$(value hold_slack "$slow")
 setup_fast=$(value setup_slack "$fast")
 hold_fast=$(value hold_slack "$fast")
 power_uw=$(value power_uw "$power")
+annotated=$(value annotated_pins "$power")
+pins=$(value pins "$power")
 
 echo "flow: done in $((SECONDS - start)) s" >&2
+printf 'flow: power from 32 simulated conversions of the routed netlist at typical,' >&2
+printf ' %.0f of %.0f pins annotated from %s\n' "$annotated" "$pins" "$activity/netlist.vcd" >&2
 echo "violations = $((route_count + antenna_count))"
 echo "setup_slack_slow_ns = $setup_slow"
 echo "hold_slack_slow_ns = $hold_slow"
 echo "setup_slack_fast_ns = $setup_fast"
 echo "hold_slack_fast_ns = $hold_fast"
 echo "power_uw = $power_uw"
+for part in clock selects sequence rest; do
+  echo "power_${part}_uw = $(value "power_${part}_uw" "$power")"
+done
