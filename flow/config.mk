@@ -29,9 +29,11 @@ export PLACE_DENSITY = 0.60
 
 # clock tree
 # Liberty limits every net to a fanout of 8, the clock too. With 100 um between
-# buffers the root drove 16 leaf buffers, so the spacing is halved.
-export CTS_CLUSTER_SIZE = 8
-export CTS_BUF_DISTANCE = 50
+# buffers the root drove 16 leaf buffers, so the spacing is halved. The clock runs at
+# only 2.4 MHz, so the smallest buffer is enough, and the clock gates get no delay
+# buffers of their own to match the registers' latency (hold repair covers the skew).
+export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -sink_clustering_size 8 \
+                  -distance_between_buffers 50 -buf_list sg13g2_buf_1 -no_insertion_delay
 
 # timing repair
 export HOLD_SLACK_MARGIN = 0.1
