@@ -16,7 +16,7 @@ XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc \
 VECTORS := build/model/ctrl_vectors.txt
 
 .PHONY: all netlists layout layout-png rules cosim vectors check test logic logic-selftest cosim-smoke \
-	energy tran wake agree sndr corner clean
+	energy tran wake agree sndr linearity sndr-sweep plots corner clean
 
 all: netlists layout spice/daptwostep.spice cosim vectors
 
@@ -93,6 +93,18 @@ agree: corner all
 
 sndr:
 	$(PYTHON) model/adc.py --seed 1 --noise on
+
+# long model records, written to doc/ with their plots (need numpy and matplotlib)
+PARAMETERS ?= build/signoff/daptwostep/spec/model
+
+linearity:
+	$(PYTHON) scripts/linearity.py --parameters $(PARAMETERS) --command "make linearity PARAMETERS=$(PARAMETERS)"
+
+sndr-sweep:
+	$(PYTHON) scripts/sndr_sweep.py --parameters $(PARAMETERS) --command "make sndr-sweep PARAMETERS=$(PARAMETERS)"
+
+plots:
+	$(PYTHON) scripts/plots.py --parameters $(PARAMETERS)
 
 # tests, then every configuration
 test: all
