@@ -108,7 +108,8 @@ def draw(plots, folder, corner, samples, worst, seeds):
     vd, codes = convert_ramp(parameters, worst["seed"])
     hits = histogram(codes)
     errors = dnl(hits)
-    source = f"{corner}, seed {worst['seed']} (worst DNL of {seeds}), offset sample {sample}\n{folder}"
+    source = f"{corner}, seed {worst['seed']} (worst DNL of {seeds} seeds, {len(CORNERS)} corners), " \
+        f"offset sample {sample}\n{folder}"
     plots.transfer(TRANSFER_PNG, vd, codes, f"Model transfer, {source}")
     plots.dnl_inl(LINEARITY_PNG, errors, best_fit_inl(errors), f"Model code density, {source}")
 
@@ -154,8 +155,8 @@ def report(folder, command, results, worst_corner, seconds):
         "",
         "## Plots",
         "",
-        f"Both plots show seed {worst['seed']} at {worst_corner}, the seed with the largest DNL of "
-        "every corner, redrawn from the same ramp.",
+        f"Both plots show seed {worst['seed']} at {worst_corner}, the largest DNL of the three corners, "
+        "redrawn from the same ramp.",
         "",
         f"![Model transfer curve]({TRANSFER_PNG.name})",
         "",

@@ -113,7 +113,8 @@ def report(folder, command, results, seconds):
         "## Over the seeds",
         "",
         f"At {FREQUENCY_LEVEL_DBFS:g} dBFS and {frequency_khz(LEVEL_CYCLES):.2f} kHz, capacitor seeds 1 to "
-        f"{WORST_SEEDS} each with their own offset sample give:",
+        f"{WORST_SEEDS} each with their own offset sample give the figures below. These are the same "
+        "records as the model bench's SNDR over its offset samples.",
         "",
         "| Corner | Median (dB) | Worst (dB) | Worst seed |",
         "|---|---|---|---|",
