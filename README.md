@@ -120,6 +120,24 @@ control's own power is the flow's logic_power.
 unit-capacitor counts for the conventional and the two-step schemes. `make sndr` runs
 the behavioural model on a 2,048-point coherent sine.
 
+The model's long records run outside CI, on the parameter files that the model bench
+writes at each corner. `make linearity` takes the code-density DNL and INL over 150
+capacitor seeds, and `make sndr-sweep` the SNDR against input frequency and level. Each
+writes its tables and plots to doc/ (doc/linearity.md and doc/sndr_sweep.md), and the
+results are committed with the run that made them. `make plots` redraws the datasheet's
+energy and spectrum plots, the spectrum from the typical parameters. The three targets
+read the folder named by PARAMETERS, which must hold typical/, slow/ and
+fast/parameters.json, and they stop on a missing or unreadable file. It defaults to the
+model runs of the last full signoff, build/signoff/daptwostep/spec/model. They need
+matplotlib as well as numpy, and build/venv has no matplotlib until it is installed
+there:
+
+```
+build/venv/bin/pip install matplotlib
+make linearity PYTHON=build/venv/bin/python
+make sndr-sweep PARAMETERS=path/to/model PYTHON=build/venv/bin/python
+```
+
 | Target | What it runs | Time |
 |---|---|---|
 | `make` | xschem netlists, macro netlist, Verilator library of the control, golden vectors | under a minute |
@@ -130,6 +148,9 @@ the behavioural model on a 2,048-point coherent sine.
 | `make energy` | golden model of the switching sequence | seconds |
 | `make agree` | model against the eight-input transistor run, one corner | about 16 minutes |
 | `make sndr` | behavioural model, nominal parameters | seconds |
+| `make linearity` | model, code density over 150 capacitor seeds at three corners | about 8 minutes a corner on one core, 24 in all |
+| `make sndr-sweep` | model, SNDR against frequency and level at three corners | seconds |
+| `make plots` | the datasheet's energy and spectrum plots | seconds |
 | `make check` | tests and every signoff configuration | about 30 minutes on 8 cores, 3 CPU hours |
 
 ## Pins

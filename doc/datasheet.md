@@ -65,11 +65,50 @@ gives 59.94, 59.65 and 59.36 dB SNDR at typical, slow and fast for a -1 dBFS ton
 Nyquist, the worst of 30 comparator mismatch samples, and a DNL of 0.177, 0.252 and 0.173
 LSB at the 95th percentile and 0.217, 0.294 and 0.216 LSB worst over 150 capacitor seeds
 (model bench in the full signoff run of commit 7080f12, 2026-12-25). The plots
-are drawn by scripts/plots.py (it needs matplotlib): the energy by phase from the golden
-model with the groups and the schematic's parasitics, and the spectrum from the
-behavioural model with its default parameters and seed 1, which gives 59.0 dB.
+are drawn by scripts/plots.py (`make plots`, it needs matplotlib): the energy by phase
+from the golden model with the groups and the schematic's parasitics, and the spectrum
+from the behavioural model at typical with capacitor seed 1 and offset sample 1. With the
+parameter files of the model bench of commit 0be7b1b (extracted array) the spectrum gives
+60.2 dB (`make plots` at commit 7c8e159, model, 2026-12-25).
 
 ![Model spectrum](model_spectrum.png)
+
+## Linearity and SNDR over the range
+
+The model's long records are kept in doc/linearity.md and doc/sndr_sweep.md, each headed
+by its command, parameter source, date and commit. The figures here come from the model
+with the parameter files of the model bench of commit 0be7b1b at each corner (extracted
+array), run by `make linearity` and `make sndr-sweep` at commit 7c8e159 on 2026-12-25.
+
+The code-density test converts a slow ramp that runs past both ends of the code range,
+with about 245 hits a code and noise on, for capacitor seeds 1 to 150, each with the
+offset sample that the model bench pairs with it. DNL and INL are the largest magnitude
+over the codes of one seed in LSB, the INL against its best-fit line.
+
+| Corner | DNL median | DNL worst | INL median | INL worst | Missing codes |
+|---|---|---|---|---|---|
+| typical | 0.131 | 0.241 | 0.126 | 0.204 | 0 |
+| slow | 0.150 | 0.321 | 0.153 | 0.293 | 0 |
+| fast | 0.140 | 0.259 | 0.141 | 0.213 | 0 |
+
+The largest errors sit at carries of the upper bits, such as codes 255 and 767 in the
+worst seed (seed 131 at slow, plotted below). Because noise scatters the hits of each
+code, these figures lie a little above the noise-free DNL of the model bench.
+
+![Model transfer curve](model_transfer.png)
+
+![Model DNL and INL](model_dnl_inl.png)
+
+With seed 1 and offset sample 1 at -1 dBFS, the SNDR varies by less than 0.2 dB from
+0.29 to 99.7 kHz at each corner (60.10 to 60.25 dB at typical, 59.52 to 59.67 dB at fast).
+The model's sampling error does not depend on frequency, so this sweep shows no bandwidth
+limit. From -40 to -0.5 dBFS near Nyquist the SNDR runs within 1.5 dB below an ideal 10-bit
+quantiser. The worst of seeds 1 to 30 at -1 dBFS near Nyquist is 59.94, 59.65 and 59.36 dB
+at typical, slow and fast, the same records and figures as the model bench.
+
+![Model SNDR against frequency](model_sndr_frequency.png)
+
+![Model SNDR against amplitude](model_sndr_amplitude.png)
 
 ## Figures
 
