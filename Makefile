@@ -16,7 +16,7 @@ XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc \
 VECTORS := build/model/ctrl_vectors.txt
 
 .PHONY: all netlists layout layout-png rules cosim vectors check test logic logic-selftest cosim-smoke \
-	energy tran wake agree sndr linearity sndr-sweep plots corner clean
+	energy tran wake agree sndr linearity sndr-sweep plots timing-png corner clean
 
 all: netlists layout spice/daptwostep.spice cosim vectors
 
@@ -99,6 +99,10 @@ sndr-sweep:
 
 plots:
 	$(PYTHON) scripts/plots.py --parameters $(PARAMETERS)
+
+# timing plots of the control from an Icarus run (needs matplotlib)
+timing-png:
+	$(PYTHON) scripts/timing_png.py
 
 # tests, then every configuration
 test: all

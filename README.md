@@ -151,6 +151,7 @@ make sndr-sweep PARAMETERS=path/to/model PYTHON=build/venv/bin/python
 | `make linearity` | model, code density over 150 capacitor seeds at three corners | about 8 minutes a corner on one core, 24 in all |
 | `make sndr-sweep` | model, SNDR against frequency and level at three corners | seconds |
 | `make plots` | the datasheet's energy and spectrum plots | seconds |
+| `make timing-png` | the datasheet's timing plots of the control, from an Icarus run (needs matplotlib) | seconds |
 | `make check` | tests and every signoff configuration | about 30 minutes on 8 cores, 3 CPU hours |
 
 ## Pins

@@ -29,6 +29,26 @@ clock period (208 ns) to settle after each move. With pd high the control parks 
 plate at ground, opens the sampling switches, holds the comparator clock low and stays in
 reset. The first conversion starts on the third rising clock edge after pd falls.
 
+## Timing
+
+Both plots come from an RTL simulation of sar_ctrl in Icarus, run and drawn by
+`make timing-png` at commit a9354c9 on 2026-12-25 (the target needs matplotlib). The
+testbench's comparator returns the bits of code 0x15A, MSB first, in cycles 3 to 12.
+Each driver is drawn as one trace that is high at vref, in the middle at vcm and low at
+ground, and dotted while all its switches are off.
+
+The first plot shows one conversion from eoc to eoc, numbered by the control's cycle
+counter. The group pa is off from the falling edge of cycle 1 to the rising edge of
+cycle 3 and follows pl4 after that, and the code appears on dout with the next eoc.
+
+![One conversion from eoc to eoc, RTL simulation](timing_conversion.png)
+
+The second plot shows pd rising in cycle 7 of a conversion. The plates go to ground at
+once, hold stays high, cclk stays low and dout is cleared. After pd falls, cycle 1
+begins on the third rising clock edge, and that first conversion already gives 0x15A.
+
+![Power-down during a conversion and the release, RTL simulation](timing_powerdown.png)
+
 ## Blocks
 
 | Block | Design | Main sizes |
