@@ -3,6 +3,11 @@
 
 .include $ROOT/spice/sar_core.spice
 .include $ROOT/spice/daptwostep.spice
+
+* The decision latch holds either state with both comparator outputs low, so without a
+* shunt on every node the operating point at typical does not converge. 1 Tohm takes
+* 1 pA from a top at 1 V.
+.option rshunt=1e12
 .model sar_ctrl_model d_cosim simulation="$ROOT/build/cosim/sar_ctrl_cosim.so"
 
 * supplies, reference and common mode through real impedance

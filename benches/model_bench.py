@@ -37,6 +37,9 @@ BOOTSWITCH_SCRIPT = ROOT / "benches/bootswitch.py"
 # top voltages at which model_blocks.sp measures the loads
 BIAS_VOLTS = ("0.00", "0.25", "0.50", "0.75", "1.00")
 
+# input voltages at which model_blocks.sp gives the comparator's gate current
+LEAK_VOLTS = tuple(f"{0.05 * step:.2f}" for step in range(27))
+
 # offset figures of comparator_offset.sp and the common mode of each
 OFFSET_FIGURES = {"vos_cm047_mv": 0.47, "vos_cm050_mv": 0.5, "vos_mv": 0.75, "vos_cm100_mv": 1.0}
 OFFSET_REQUIRED = ("vos_cm050_mv", "vos_mv", "vos_cm100_mv")
@@ -247,10 +250,28 @@ def blocks(env):
         names += [f"comparator_p_farad_at_{bias}", f"comparator_n_farad_at_{bias}", f"switch_farad_at_{bias}"]
     names += [f"group_{side}_farad_{net}" for net in P_NETS + N_NETS for side in ("p", "n")]
     names += ["array_p_alone_farad"] + [f"comparator_cross_farad_at_{bias}" for bias in BIAS_VOLTS]
+    names += [f"comparator_leak_amp_at_{volts}" for volts in LEAK_VOLTS] + ["comparator_evaluation_second"]
     values = read_values(work / "blocks.txt", names)
     groups = array_groups(values)
     unit_ff, tables = top_loads(values, groups)
-    return unit_ff, tables, groups, top_coupling(values)
+    evaluation_ns = values["comparator_evaluation_second"] * 1e9
+    if not 0 < evaluation_ns < 1e9 * adc.EVALUATION_S:
+        raise BenchError(f"the comparator stayed clocked for {evaluation_ns} ns")
+    return unit_ff, tables, groups, top_coupling(values), (gate_current(values), evaluation_ns)
+
+
+def gate_current(values):
+    """The comparator's input current in nA against its input voltage, clock high.
+
+    It leaves the top, so it must come out positive wherever it is more than a trace.
+    """
+    table = {}
+    for volts in LEAK_VOLTS:
+        amp = values[f"comparator_leak_amp_at_{volts}"]
+        if amp < -1e-12:
+            raise BenchError(f"the comparator's input current at {volts} V flows into the top: {amp} A")
+        table[float(volts)] = amp * 1e9
+    return table
 
 
 def top_coupling(values):
@@ -318,7 +339,7 @@ def comparator_noise(env):
 
 def parameters(env, noise):
     """Model parameters from block runs at the corner, with a nominal offset table."""
-    unit_ff, tables, (group_ff, cross_ff), coupling = blocks(env)
+    unit_ff, tables, (group_ff, cross_ff), coupling, (leak, evaluation_ns) = blocks(env)
     coefficients = sampling_coefficients(env)
     return adc.Parameters(
         unit_ff=unit_ff,
@@ -327,6 +348,8 @@ def parameters(env, noise):
         group_ff=group_ff,
         cross_ff=cross_ff,
         top_coupling_ff=coupling,
+        comparator_leak_na=leak,
+        comparator_evaluation_ns=evaluation_ns,
         temperature_c=float(env["SIGNOFF_TEMP"]),
         comparator_noise_mv=comparator_noise(env) if noise else 0.0,
         **coefficients,

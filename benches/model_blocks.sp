@@ -1,5 +1,9 @@
 * model parameters: unit capacitor, array wiring, comparator and switch loads against top voltage
 
+.include $ROOT/spice/sar_core.spice
+* the decision latch needs the same shunt as the whole converter (benches/macro.inc)
+.option rshunt=1e12
+
 .param bias = 0.5
 .param ramp = 0.05
 
@@ -84,6 +88,21 @@ xcmpn cn_inp cn_inn clk cn_outp cn_outn vdd 0 comparator
 xcnp cn_outp_buf cn_outp vdd 0 sg13g2_buf_1
 xcnn cn_outn_buf cn_outn vdd 0 sg13g2_buf_1
 
+* comparator deciding, its clock high and both inputs at one voltage: the current into
+* one input is the gate current that a floating top loses for half of every cycle
+vclkhigh clk_high 0 {vdd}
+vleak leak_in 0 0.5
+vleakmeter leak_in leak_inp 0
+xcmpleak leak_inp leak_in clk_high leak_outp leak_outn vdd 0 comparator
+
+* comparator with its decision latch, 0.25 mV either way at 0.7 V: how long it stays
+* clocked after cclk rises, which is how long its inputs draw that current each cycle
+vevclk ev_cclk 0 pwl(0 0 100n 0 101n {vdd} 308n {vdd} 309n 0 517n 0 518n {vdd})
+vevp ev_inp 0 pwl(0 0.70025 300n 0.70025 301n 0.69975)
+vevn ev_inn 0 0.7
+xevcmp ev_inp ev_inn ev_clk ev_outp ev_outn vdd 0 comparator
+xevlatch ev_cclk ev_outp ev_outn ev_clk ev_cmp vdd 0 decision_latch
+
 * sampling switch in hold, seen from the top plate, its group net grounded
 vsmp smp_src 0 0
 rsmp smp_src smp 50
@@ -104,6 +123,20 @@ xsw svin stop sgrp smp hold svcm vdd 0 bootswitch
 .control
 set failed = 0
 echo "* written by benches/model_blocks.sp" > blocks.txt
+
+dc vleak 0 1.3 0.05
+let leak = i(vleakmeter)
+let points = length(leak)
+if points < 27
+  echo "model_blocks: the gate current sweep has $&points points, not 27"
+  quit 1
+end
+let index = 0
+foreach volts 0.00 0.05 0.10 0.15 0.20 0.25 0.30 0.35 0.40 0.45 0.50 0.55 0.60 0.65 0.70 0.75 0.80 0.85 0.90 0.95 1.00 1.05 1.10 1.15 1.20 1.25 1.30
+  let amp = leak[index]
+  echo "comparator_leak_amp_at_$volts $&amp" >> blocks.txt
+  let index = index + 1
+end
 foreach bias 0.00 0.25 0.50 0.75 1.00
   alterparam bias = $bias
   reset
@@ -151,6 +184,25 @@ foreach bias 0.00 0.25 0.50 0.75 1.00
   echo "comparator_n_farad_at_$bias $&c_vcmpn" >> blocks.txt
   echo "switch_farad_at_$bias $&c_vstop" >> blocks.txt
 end
+
+tran 0.1n 700n
+let half = v(vdd)[0]/2
+let evaluation_1 = 0
+let evaluation_2 = 0
+meas tran evaluation_1 trig v(ev_cclk) val=$&half rise=1 targ v(ev_clk) val=$&half fall=1
+meas tran evaluation_2 trig v(ev_cclk) val=$&half rise=2 targ v(ev_clk) val=$&half fall=2
+meas tran decision_1 find v(ev_cmp) at=480n
+meas tran decision_2 find v(ev_cmp) at=690n
+if (evaluation_1 = 0) | (evaluation_2 = 0) | (decision_1 < half) | (decision_2 > half)
+  echo "model_blocks: the comparator with its decision latch did not decide 1 then 0"
+  set failed = 1
+end
+let evaluation = evaluation_1
+if evaluation_2 > evaluation_1
+  let evaluation = evaluation_2
+end
+echo "comparator_evaluation_second $&evaluation" >> blocks.txt
+
 if $failed = 1
   quit 1
 end

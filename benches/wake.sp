@@ -2,11 +2,10 @@
 
 .include $ROOT/benches/macro.inc
 
-* KLU, a relative tolerance of 1e-3 and a 10 ns step limit halve the run time with the
-* same codes; the vref charge moves by 7% and the reference energy by about 1.5%
-* (doc/failures.md, "Whole-converter run time"). Keeping 1e-4 with trtol 7 for the
-* d_cosim devices was as fast, but failed its first step at fast.
-.option klu reltol=1e-3
+* KLU and a 10 ns step limit. A relative tolerance of 1e-3 ran twice as fast, but with
+* it the decision latch's two static latches jumped state within one long step at slow
+* and gave wrong decisions (doc/failures.md, "Comparator gate current").
+.option klu reltol=1e-4
 
 .param period = {1/2.4e6}
 * cycle 1 of the first conversion starts on the third rising clk edge after pd falls

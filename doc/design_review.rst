@@ -244,3 +244,15 @@ the xschem schematics with estimated wire loads.
      - Logic bench (smp edges and the group selects in cycles 1 to 3, with the mutations
        ``smp_long`` and ``group_late`` in its self-test), cosim smoke run, ``bootswitch``
        bench on the same timing.
+   * - 32
+     - The comparator stays clocked for the whole half cycle after each decision. Its
+       input pair's gates tunnel into the discharged channel, 12 nA at 0.95 V at fast
+       and 85 C, and after D1 the lifted top stands half a volt above the other, so it
+       loses about 1 mV more. At fast the model with that current gives 55.2 dB SNDR and
+       a missing code at mid-scale.
+     - serious
+     - A decision latch in sar_core stops the comparator's clock once one output rises and
+       holds the decision until cclk falls. The model takes the swept gate current off
+       each top for the measured clocked time.
+     - ``model_blocks`` (gate current against voltage, clocked time of comparator and
+       latch), ``agree`` and ``model`` at every corner, ``tran`` at every corner.

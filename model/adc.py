@@ -1,5 +1,12 @@
 #!/usr/bin/env python3
-"""Behavioural model of the converter: the two-step sequence with its attenuation group, mismatch, parasitics, sampling error, noise and offset."""
+"""Behavioural model of the converter: the two-step sequence with its attenuation group, mismatch, parasitics, sampling error, noise and offset.
+
+This design has no connection switches, so there is no charge sharing through them.
+The error that charge sharing stands for in a split array is carried here as the
+attenuation of every move by the parasitic on its top, the P and N tops apart
+(top_parasitic_p_ff and top_parasitic_n_ff against voltage, with each group's own
+extracted capacitance and its coupling to the other top).
+"""
 
 import argparse
 import dataclasses
@@ -27,6 +34,10 @@ MISMATCH_PERCENT_UM = 1.0
 POINTS = 2048
 CYCLES = 1021
 SAMPLE_RATE = 200e3
+CLOCKS_PER_CONVERSION = 12
+
+# the comparator may be clocked for at most the second half of every decision cycle
+EVALUATION_S = 1 / (2 * CLOCKS_PER_CONVERSION * SAMPLE_RATE)
 
 # Newton steps on a floating top; the load is piecewise linear, so a few suffice
 SETTLE_STEPS = 30
@@ -86,6 +97,11 @@ class Parameters:
     temperature_c: float = 27.0
     comparator_noise_mv: float = 0.35
     comparator_offset_mv: dict = field(default_factory=default_offsets)
+    # gate current drawn from each top by the comparator's input while it is clocked, in nA
+    # against the top voltage, and how long it stays clocked after each cclk edge (its
+    # decision latch resets it once it has decided); the nominal design carries none
+    comparator_leak_na: object = 0.0
+    comparator_evaluation_ns: float = 15.0
     # held error of one side, e = k1 u + k2 u^2 + k3 u^3 with u = vin - vcm, all in volts
     sample_k1: float = 0.0
     sample_k2: float = 0.0
@@ -101,7 +117,8 @@ class Parameters:
     def check(self):
         for name in ("unit_ff", "unit_side_um", "bottom_parasitic_fraction", "mismatch_scale",
                      "comparator_noise_mv", "top_coupling_ff", "sample_k1", "sample_k2", "sample_k3",
-                     "pedestal_p_mv", "pedestal_n_mv", "temperature_c", "vref", "vcm"):
+                     "pedestal_p_mv", "pedestal_n_mv", "temperature_c", "vref", "vcm",
+                     "comparator_evaluation_ns"):
             if not is_number(getattr(self, name)):
                 raise ModelError(f"{name} must be a number, got {getattr(self, name)!r}")
         for name in ("unit_ff", "unit_side_um", "vref", "vcm"):
@@ -110,6 +127,8 @@ class Parameters:
         for name in ("bottom_parasitic_fraction", "mismatch_scale", "comparator_noise_mv", "top_coupling_ff"):
             if getattr(self, name) < 0:
                 raise ModelError(f"{name} must not be negative, got {getattr(self, name)}")
+        if not 0 < self.comparator_evaluation_ns <= 1e9 * EVALUATION_S:
+            raise ModelError(f"comparator_evaluation_ns must lie in the half cycle, got {self.comparator_evaluation_ns}")
         if self.temperature_c < -273.15:
             raise ModelError(f"temperature_c is below absolute zero: {self.temperature_c}")
 
@@ -120,6 +139,7 @@ class Parameters:
         self.top_parasitic_p_ff = voltage_table("top_parasitic_p_ff", self.top_parasitic_p_ff, False)
         self.top_parasitic_n_ff = voltage_table("top_parasitic_n_ff", self.top_parasitic_n_ff, False)
         self.comparator_offset_mv = voltage_table("comparator_offset_mv", self.comparator_offset_mv)
+        self.comparator_leak_na = voltage_table("comparator_leak_na", self.comparator_leak_na)
 
         for name in ("bottom_parasitic_ff", "group_ff", "cross_ff"):
             table = getattr(self, name)
@@ -155,7 +175,7 @@ class Parameters:
     def record(self):
         """The parameters as JSON-ready values, voltage keys as strings."""
         values = dataclasses.asdict(self)
-        for name in ("top_parasitic_p_ff", "top_parasitic_n_ff", "comparator_offset_mv"):
+        for name in ("top_parasitic_p_ff", "top_parasitic_n_ff", "comparator_offset_mv", "comparator_leak_na"):
             values[name] = {f"{k:g}": v for k, v in values[name].items()}
         return values
 
@@ -165,6 +185,7 @@ class Parameters:
                                    bottom_parasitic_fraction=0.0, bottom_parasitic_ff={},
                                    group_ff={}, cross_ff={}, top_coupling_ff=0.0,
                                    comparator_noise_mv=0.0, comparator_offset_mv=default_offsets(),
+                                   comparator_leak_na=0.0,
                                    sample_k1=0.0, sample_k2=0.0, sample_k3=0.0,
                                    pedestal_p_mv=0.0, pedestal_n_mv=0.0)
 
@@ -245,6 +266,17 @@ def comparator_offset(parameters, common_mode):
     return 1e-3 * numpy.interp(common_mode, list(table), list(table.values()))
 
 
+def gate_leakage(parameters, vtop):
+    """Current in A that the comparator's input draws from a top at vtop while it is clocked.
+
+    The input pair's gates tunnel into the discharged channel. At 85 C and fast devices
+    this is about 12 nA at 0.95 V: clocked for the whole half cycle, a top standing far
+    above the other would drop by half a millivolt a cycle.
+    """
+    table = parameters.comparator_leak_na
+    return 1e-9 * numpy.interp(vtop, list(table), list(table.values()))
+
+
 def follow_parents(moves, members):
     """A parent's move taken by its attenuation group too."""
     moves = dict(moves)
@@ -289,6 +321,13 @@ class Plate:
         return sum(c * (self.vtop - self.vbottom[g]) for g, c in self.capacitance.items()) \
             + sum(c * (self.vtop - self.other.vbottom[g]) for g, c in self.facing().items()) \
             + self.coupling * (self.vtop - self.other_top()) + self.load.charge(self.vtop)
+
+    def leak(self, charge):
+        """Both tops after each has lost its own charge in fF V, each floating."""
+        held = (self.top_charge() - charge[0], self.other.top_charge() - charge[1])
+        for _ in range(COUPLED_SETTLE_ROUNDS):
+            self.settle(held[0])
+            self.other.settle(held[1])
 
     def settle(self, held):
         """The floating top after any bottom plate on either side has moved, its charge held,
@@ -431,11 +470,17 @@ class Converter:
         n.attenuate()
 
         decisions = []
+        leaking = any(value != 0 for value in params.comparator_leak_na.values())
 
         def decide():
             common_mode = (p.vtop + n.vtop) / 2
             difference = p.vtop - n.vtop - self.offset(common_mode) + gaussian(1e-3 * params.comparator_noise_mv)
             decisions.append(difference > 0)
+
+            # gate current for the rest of the cycle, at the tops of this decision
+            if leaking:
+                seconds = 1e-9 * params.comparator_evaluation_ns
+                p.leak([1e15 * seconds * gate_leakage(params, plate.vtop) for plate in (p, n)])
             return decisions[-1]
 
         up = 1

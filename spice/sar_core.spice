@@ -43,8 +43,36 @@ xd16 sel48 sel49 sel50 nl vref vcm vdd vss drv
 xd17 sel51 sel52 sel53 pa vref vcm vdd vss drv
 xd18 sel54 sel55 sel56 na vref vcm vdd vss drv
 
-* comparator, both outputs loaded alike
-xcmp topp topn cclk outp outn vdd vss comparator
-xbp cmp outp vdd vss sg13g2_buf_1
-xbn outn_buf outn vdd vss sg13g2_buf_1
+* comparator, reset as soon as it has decided
+xcmp topp topn cmp_clk outp outn vdd vss comparator
+xlatch cclk outp outn cmp_clk cmp vdd vss decision_latch
 .ends sar_core
+
+* The input pair's gates tunnel into the channel while the comparator decides, about
+* 12 nA at 0.95 V at fast and 85 C, and a top far above the other loses more charge
+* (doc/failures.md, "Model against the extracted array"). So the comparator is clocked
+* only until one output rises; its decision is held here until cclk falls, when the
+* control reads it.
+.subckt decision_latch cclk outp outn cmp_clk cmp vdd vss
+
+* decision, held while both outputs sit low in reset
+xq cmp outn cmp_b vdd vss sg13g2_nor2_1
+xqb cmp_b outp cmp vdd vss sg13g2_nor2_1
+
+* done from the first output to rise until cclk falls
+xvalid valid outp outn vdd vss sg13g2_or2_1
+xcclkb cclk_b cclk vdd vss sg13g2_inv_1
+xdone done cclk_b done_b vdd vss sg13g2_nor2_1
+xdoneb done_b valid done vdd vss sg13g2_nor2_1
+
+* comparator clock
+xclk cmp_clk cclk done_b vdd vss sg13g2_and2_1
+
+* estimated wire loads
+xc1 cmp vss cparasitic C=3f
+xc2 cmp_b vss cparasitic C=3f
+xc3 done vss cparasitic C=3f
+xc4 done_b vss cparasitic C=3f
+xc5 valid vss cparasitic C=3f
+xc6 cmp_clk vss cparasitic C=5f
+.ends decision_latch

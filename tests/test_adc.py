@@ -261,6 +261,63 @@ def test_cross_coupling_names_real_groups():
         with_(IDEAL, group_ff={"pm4": 0.0})
 
 
+# comparator gate current while its clock is high
+
+# fast devices at 85 C, nA against the input voltage (benches/model_blocks.sp)
+FAST_LEAK = {0.0: 0.0, 0.25: 0.034, 0.5: 0.54, 0.75: 3.57, 1.0: 16.1, 1.3: 69.8}
+
+
+def test_gate_current_from_its_table():
+    values = with_(IDEAL, comparator_leak_na={0.5: 1.0, 1.0: 3.0})
+    assert adc.gate_leakage(values, numpy.array([0.75]))[0] == pytest.approx(2e-9)
+    assert adc.gate_leakage(IDEAL, numpy.array([0.9]))[0] == 0.0
+
+
+def test_gate_current_lowers_a_floating_top_by_its_charge():
+    # 10 nA for 20 ns takes 0.2 fC off 256 units of 9.02 fF: 86.6 uV
+    values = with_(IDEAL, comparator_leak_na=10.0, comparator_evaluation_ns=20.0)
+    model = adc.Converter(values, noise=False)
+    p_levels, n_levels = adc.sampling_levels(adc.BITS, values.group_units)
+    p = model.plate("p", p_levels, (1,))
+    n = model.plate("n", n_levels, (1,))
+    p.other, n.other = n, p
+    p.vtop[:] = 0.7
+    n.vtop[:] = 0.3
+    charge = 1e15 * 20e-9 * adc.gate_leakage(values, p.vtop)
+    p.leak([charge, 0.0])
+    assert p.vtop[0] - 0.7 == pytest.approx(-0.2e-15 / (256 * UNIT * 1e-15), rel=1e-3)
+    assert n.vtop[0] == pytest.approx(0.3, abs=1e-12)
+
+
+def test_equal_gate_current_leaves_the_codes():
+    # both tops lose the same charge: a common-mode drop, no code moves
+    inputs = numpy.linspace(-0.99, 0.99, 41)
+    assert adc.held_codes(inputs, with_(IDEAL, comparator_leak_na=5.0)) == adc.held_codes(inputs, IDEAL)
+
+
+def test_gate_current_rising_with_voltage_splits_mid_scale():
+    # the lifted side stands half a volt above the other for a cycle and loses more, so
+    # with the comparator clocked for the whole half cycle the inputs either side of
+    # mid-scale land further apart, as on transistors at fast before the decision latch
+    inputs = [LSB / 2, -LSB / 2]
+    assert adc.held_codes(inputs, IDEAL) == [512, 511]
+    whole = with_(IDEAL, comparator_leak_na=FAST_LEAK, comparator_evaluation_ns=1e9 * adc.EVALUATION_S)
+    low, high = adc.held_codes(inputs, whole)
+    assert low - high >= 2
+
+
+def test_early_reset_keeps_mid_scale():
+    inputs = [LSB / 2, -LSB / 2]
+    latched = with_(IDEAL, comparator_leak_na=FAST_LEAK, comparator_evaluation_ns=11.0)
+    assert adc.held_codes(inputs, latched) == [512, 511]
+
+
+@pytest.mark.parametrize("nanoseconds", [0.0, -1.0, 300.0])
+def test_evaluation_must_lie_in_the_half_cycle(nanoseconds):
+    with pytest.raises(adc.ModelError):
+        with_(IDEAL, comparator_evaluation_ns=nanoseconds)
+
+
 # sampling error
 
 def test_sampling_error_polynomial():
@@ -619,6 +676,16 @@ def test_top_loads_leave_out_the_groups_carried_apart():
     _, tables = model_bench.top_loads(values, groups)
     assert tables["p"][0.5] == pytest.approx(23.0 - 1.0 + 38.0 - 8.0 + 5.0)
     assert tables["n"][0.5] == pytest.approx(20.0 - 2.0 + 37.0 - 8.0 + 5.0)
+
+
+def test_gate_current_from_the_block_run():
+    values = model_bench.read_values(CASES / "model_blocks.txt", [])
+    table = model_bench.gate_current(values)
+    assert list(table) == [float(v) for v in model_bench.LEAK_VOLTS]
+    assert table[0.95] == pytest.approx(12.16)
+    values["comparator_leak_amp_at_0.50"] = -5e-10
+    with pytest.raises(model_bench.BenchError):
+        model_bench.gate_current(values)
 
 
 def test_top_coupling_from_the_two_array_ramps():

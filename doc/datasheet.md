@@ -25,7 +25,9 @@ full signoff run of commit 7080f12, extracted array, 2026-12-25).
 | 6 to 12 | P pair k (k = 4 to 10, 64 to 1 units a half) moves by Vcm, down on the MSB half or up on the LSB half. D4 to D10. |
 
 The comparator fires on the falling edge of each decision cycle, so the array has half a
-clock period (208 ns) to settle after each move. With pd high the control parks every
+clock period (208 ns) to settle after each move. A decision latch stops the comparator's
+clock as soon as one output rises and holds the decision until the control reads it on
+the next rising edge. With pd high the control parks every
 plate at ground, opens the sampling switches, holds the comparator clock low and stays in
 reset. The first conversion starts on the third rising clock edge after pd falls.
 
@@ -57,7 +59,8 @@ begins on the third rising clock edge, and that first conversion already gives 0
 | dac_array | 512 cap_cmim units of 2.4 um square (9.0 fF), 150 dummies, drawn by layout/dac_array.tcl | P: pairs 64 to 1 with pl4 of 46, Crest of 2, group pa of 18; N: nm of 128, nl of 110, group na of 18 |
 | drv | PMOS to vref, NMOS plus PMOS to vcm, NMOS to ground, NAND3 interlock for break-before-make | vcm NMOS 2 um / 0.25 um |
 | comparator | double-tail dynamic comparator, NMOS input pair, and a second latch supply per side gated by the integrating node | pair 24 um / 0.7 um, 5 um square integration MIMs, 0.9 to 1.8 pJ a decision (comparator_speed at the corners and crossings, signoff sim, schematic) |
-| sar_ctrl | 12-cycle sequencer with one-hot selects, the groups' selects gated off from the falling edge of cycle 1 to the rising edge of cycle 3 | flip-flops after Yosys synthesis in the stock flow |
+| decision_latch (in sar_core) | stops the comparator's clock once one output rises and holds the decision until cclk falls, so the input pair draws its gate current from the tops for 10 to 25 ns a cycle instead of 208 ns | seven kit cells (sg13g2_nor2_1, or2_1, inv_1, and2_1) with 3 to 5 fF estimated wire loads |
+| sar_ctrl | 12-cycle sequencer with one-hot selects, the groups' selects gated off from the falling edge of cycle 1 to the rising edge of cycle 3. Each driver's select register and dout sit behind a kit clock gate (sg13g2_lgcp_1), and the code is read back from the plates in cycle 12 | flip-flops after Yosys synthesis in the stock flow |
 
 ## Energy
 

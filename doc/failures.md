@@ -402,8 +402,55 @@ conversions of plus and minus 1 mV, the lift of the lower side by vcm moves the 
 480.5 mV at fast, and the binary steps after it plus one more LSB step add up to 0.85
 and 1.29 mV more than that: the lift is short by 0.45 to 0.7 LSB. At typical it is short
 by 0.19 and 0.30 mV. Every later move also uses vcm, so a vcm that sags only while
-most plates sit on it would do this: at fast and 85 C the drivers' off devices leak
-from the plates held at vcm, through the bench's 100 ohm vcm source. The model holds
-vcm ideal, which fits its 2 LSB at fast. Measuring vcm at the macro's pin through a
-conversion at fast is the next step, then less leakage in the drivers or local
-decoupling of vcm, and vcm's source impedance in the model.
+most plates sit on it was the first suspect.
+
+It was not vcm. The same run on commit 0be7b1b with vcm and vref saved at the pins
+(`signoff sim` of a copy of tran at fast, 2026-12-25) shows vcm within 16 uV of 0.5 V
+and vref within 1 uV of 1.0 V at every decision. Reading each top alone instead showed
+the cause: a top that stands still drifts down while the comparator's clock is high,
+by 0.5 mV a cycle at 0.95 V and 0.1 mV a cycle at 0.70 V. The input pair's gates tunnel
+into the channel, which sits near ground while the comparator decides. A DC sweep of
+the comparator alone with its clock high gives 0.54 nA into an input at 0.5 V, 12.2 nA
+at 0.95 V and 16.1 nA at 1.0 V at fast (ff, 1.32 V, 85 C), against 2.9 nA at 1.0 V at
+typical and 0.5 nA at slow. The lifted side stands half a volt above the other for the
+cycle after D1 and loses more charge, which is the lift falling short, and the
+three-code step at mid-scale.
+
+The model now carries it. benches/model_blocks.sp sweeps that gate current from 0 to
+1.3 V at the corner, and the model takes it off each top for as long as the comparator
+is clocked after every decision, at the voltage of that decision. On the transistor
+codes of the runs above, with the comparator clocked for the whole half cycle, the model
+agrees within 1 LSB at every corner: 0 at typical, 1 at slow (-0.52 V), and 1 at fast
+(+1.0 V, 1007 against 1008), where the mid-scale step comes out as 513 and 510 in both
+(`signoff sim ... agree --corner fast` on the working tree after 0be7b1b gave 1 LSB).
+The same model then showed what the current costs: at fast the model bench gave 55.19 dB
+SNDR against 56 and a worst DNL of 1 LSB, a missing code at mid-scale. So the circuit
+was changed as well (next section).
+
+## Comparator gate current
+
+The comparator was clocked for the whole second half of each decision cycle, 208 ns,
+though it decides in 10 to 25 ns, because the control reads its output on the next
+rising edge. For all that time its input pair draws the gate current above from both
+tops. A decision latch in sar_core now stops the comparator's clock as soon as one
+output rises and holds the decision until cclk falls: a NOR latch on the two outputs for
+the decision, and a second one, set by either output and cleared by cclk low, that gates
+the comparator clock. The comparator is then clocked for 11 ns at fast and 17 ns at slow
+at 0.5 mV (comparator and latch alone), and the gate current's charge falls by more than
+ten times. In the whole converter at fast the code error went from 1.376 to 0.138 LSB and
+the placement from 1.21 to 0.65 LSB, and the power at fast fell from 3.84 to 2.57 uW,
+because the first stage no longer draws current for the rest of the half cycle (tran at
+fast, schematic cells and extracted array, working tree after 0be7b1b).
+
+Two failures came with it. With two static latches the operating point at typical no
+longer converged (gmin and source stepping and the transient operating point all
+failed). A 1 Tohm shunt on every node (`.option rshunt`) brings it in, and takes 1 pA
+from a top at 1 V. At slow the run at the bench's relative tolerance of 1e-3 gave a code
+error of 17.8 LSB: some decisions were read the wrong way. Both latches jumped state
+together within one 0.35 ns step that followed a 3.7 ns one, while both comparator
+outputs were still creeping up near 0.15 V, which no gate input can have seen. A
+comparator and latch alone at slow decided correctly with the same inputs. Estimated
+wire loads of 3 to 5 fF on the latch nodes cut the wrong decisions but did not remove
+them (code error 9.2 LSB). With a relative tolerance of 1e-4 the slow run gave a code
+error of 0.841 LSB and a placement of 0.684 LSB, as before the change, in 26 minutes
+against 15. tran and wake now run at 1e-4.
