@@ -18,7 +18,7 @@ full scale. An attenuation group of 18 units on each side (pa, split from pl4, a
 split from nl) follows its own input while the tops track and goes to ground half a
 cycle after they open. That scales the sample by the same kind of ratio as the moves,
 and plus and minus 1.0 V convert with room to spare. The price is a gain of about
-0.96: the codes run from about 21 to 1002 over the full input range.
+0.97: the codes run from about 17 to 1007 over the full input range at typical.
 
 ```
  vinp --[bootswitch]--+-- topp ---------------+
@@ -34,24 +34,24 @@ and plus and minus 1.0 V convert with room to spare. The price is a gain of abou
 
 ## Results
 
-Every figure below comes from the full `signoff run` of commit 7080f12 in a clean clone,
-as CI runs it (`.ci/run`, 2026-12-25). The drawn array alone (signoff/dac_array.toml)
-ended SIGNOFF PASS, with DRC, LVS and its balance row. The macro (signoff/daptwostep.toml)
-ended SIGNOFF OPEN: every row is met except the model's agreement with the transistors at
-fast (2 LSB against 1), which stands in signoff/pending, and the reference-energy stretch
-row. The DAC array in every whole-converter run is the extraction of its drawn layout,
-and the other leaf cells are their xschem schematics. Model figures are from the Python
-model with parameters from block runs of the same netlists at the same corner.
-doc/results.md lists every row of that run and each bench's run time.
+Every figure below comes from the full `signoff run` of commit 3f504a7 in a clean clone,
+as CI runs it (`.ci/run`, 2026-12-25). Both configurations ended SIGNOFF PASS: the drawn
+array alone (signoff/dac_array.toml) with DRC, LVS and its balance row, and the macro
+(signoff/daptwostep.toml) with all 29 rows and both planted faults. The
+reference-energy stretch row is printed as unmet. The DAC array in every
+whole-converter run is the extraction of its drawn layout, and the other leaf cells are
+their xschem schematics. Model figures are from the Python model with parameters from
+block runs of the same netlists at the same corner. doc/results.md lists every row of
+that run and each bench's run time.
 
 | Figure | Limit | typical | slow | fast | Source |
 |---|---|---|---|---|---|
 | Valid codes of eight held inputs, both ends at plus and minus 1.0 V | 8 | 8 | 8 | 8 | tran, extracted array |
-| Code error after offset and gain | 1.5 LSB typical, 3 LSB | 0.160 | 0.841 | 1.376 | tran, extracted array |
-| Inputs placed at the steps, distance | 2 LSB (project) | 0.68 | 0.68 | 1.21 | tran, extracted array |
-| Analog supply plus reference power | 15 uW at typical | 2.55 uW |  |  | tran, extracted array |
-| Reference energy (stretch, unmet) | 15 CVref^2 | 66.0 | 63.1 | 89.6 | tran, extracted array |
-| Power-down current | 1 uA at fast |  |  | 0.509 uA | wake, extracted array |
+| Code error after offset and gain | 1.5 LSB typical, 3 LSB | 0.389 | 0.841 | 0.138 | tran, extracted array |
+| Inputs placed at the steps, distance | 2 LSB (project) | 0.66 | 0.68 | 0.65 | tran, extracted array |
+| Analog supply plus reference power | 15 uW at typical | 1.87 uW |  |  | tran, extracted array |
+| Reference energy (stretch, unmet) | 15 CVref^2 | 62.6 | 60.4 | 84.9 | tran, extracted array |
+| Power-down current | 1 uA at fast |  |  | 0.524 uA | wake, extracted array |
 | Conversions to a valid code after pd | 1 to 2 | 1 | 1 | 1 | wake, extracted array |
 | Comparator noise (estimate from .noise, worse of the corner's supply and 1.08 V) | 0.5 mV | 0.189 | 0.174 | 0.281 | schematic |
 | Comparator decision at 0.5 LSB | 40 ns (project) | 21.3 | 25.3 | 16.2 | schematic |
@@ -59,27 +59,49 @@ doc/results.md lists every row of that run and each bench's run time.
 | Held-sample HD3 near Nyquist | -72 dBc (project) | -86.3 | -95.0 | -78.1 | bootswitch, schematic |
 | Droop of a held top | 0.25 LSB (project) | 0.014 | 0.064 | 0.024 | bootswitch, schematic |
 | Driver settling to the target level | 100 ns (project) | 36.4 | 61.9 | 30.7 | drv, schematic |
-| SNDR, -1 dBFS near Nyquist, worst of 30 offset samples | 56 dB | 59.94 | 59.65 | 59.36 | model, extracted array |
-| DNL, worst of 150 capacitor seeds (stretch) | 0.5 LSB | 0.217 | 0.294 | 0.216 | model, extracted array |
-| Range beyond plus and minus 1.0 V | 0 LSB (project) | 15.9 | 16.8 | 13.4 | model, extracted array |
-| Model against transistors, noise off | 1 LSB | 1 | 1 | 2 | model against transistors with the extracted array |
+| SNDR, -1 dBFS near Nyquist, worst of 30 offset samples | 56 dB | 59.93 | 59.65 | 59.36 | model, extracted array |
+| DNL, worst of 150 capacitor seeds (stretch) | 0.5 LSB | 0.218 | 0.295 | 0.255 | model, extracted array |
+| Range beyond plus and minus 1.0 V | 0 LSB (project) | 16.0 | 16.8 | 13.5 | model, extracted array |
+| Model against transistors, noise off | 1 LSB | 1 | 1 | 0 | model against transistors with the extracted array |
 | P/N top-plate ratio mismatch of the drawn array alone | 0.1% (project) | 0.033 | 0.031 | 0.037 | array, extracted layout |
 | Comparator offset, 3 sigma of 30, at 0.47 / 0.5 / 0.75 / 1.0 V | 8 mV | 4.06 / 4.07 / 4.21 / 4.41 | | | schematic |
 | Logic bench failures, unknown outputs | 0, 0 | 0, 0 | | | Icarus |
 | Routing violations | 0 | 0 | | | stock OpenROAD flow |
-| Worst setup / hold slack, 5% derate | 0 ns | | 123.0 / 0.37 | 124.1 / 0.13 | stock OpenROAD flow |
-| Logic power (report only) | | 18.0 uW | | | OpenROAD flow, default activity |
+| Worst setup / hold slack, 5% derate | 0 ns | | 122.1 / 0.23 | 123.7 / 0.07 | stock OpenROAD flow |
+| Logic power (report only) | | 9.96 uW | | | OpenROAD flow, activity of 32 simulated conversions |
 
 The reference-energy row is a stretch row and is not met: the reset alone costs about
-31 CVref^2 (doc/failures.md), the extracted array's bottom-plate wiring raises the whole
-from 48.8 on the schematic to 66.0 at typical, and at fast the drivers' leakage from vcm
-adds more. The model agrees with the
-transistors within 1 LSB at typical and slow, and at fast it is 2 LSB off at -1.0 V,
-where the transistors also show a step of three codes at mid-scale that the model lacks
-(doc/failures.md, "Model against the extracted array"). The same run took 30.2 minutes on
-8 cores and 3.0 CPU hours (178 minutes of user time) with nothing else on the machine,
-against an aim of 30 minutes and 2 CPU hours (doc/failures.md, "Whole-converter run
-time").
+31 CVref^2 (doc/failures.md), and the extracted array's bottom-plate wiring and, at fast,
+the drivers' leakage from vcm add more. The comparator is clocked only until it has
+decided: its input pair's gates tunnel into the channel while it is clocked, 12 nA at
+0.95 V at fast, and clocked for the whole half cycle that current made a missing code at
+mid-scale at fast (doc/failures.md, "Comparator gate current"). The decision latch that
+stops it also took the analog power at typical from 2.55 to 1.87 uW. The model carries
+the gate current and agrees with the transistors within 1 LSB at every corner. The same
+run took 49 minutes on 8 cores, with the model's long records running beside its last
+50 minutes, against an aim of 30 minutes (doc/failures.md, "Whole-converter run time").
+
+## Power
+
+At typical the macro draws about 12 uW, most of it in the conversion control.
+
+| Part | Power at typical | Source |
+|---|---|---|
+| Analog supply vdd with what vref and vcm deliver | 1.87 uW | tran, extracted array |
+| Interface cells on vddd between the control and the analog blocks | 0.21 uW (0.173 uA at 1.2 V) | tran, extracted array |
+| Conversion control | 9.96 uW | OpenROAD flow, activity of 32 simulated conversions |
+| Total | 12.0 uW | |
+
+The control's figure comes from its own switching: the flow simulates 32 conversions of
+codes from a sine on the routed netlist at typical delays in Icarus and reads the VCD
+into its power report, with every pin annotated. Of the 9.96 uW, 6.31 uW is the clock
+(clock cells and the flip-flops' clock pins), 0.73 uW the driver select registers, 0.38
+uW the sequence state and 2.54 uW the rest of the logic and its buffers. Clock gates on
+each driver's select register and on dout, and reading the code back from the plates
+instead of a shift register, took it from 22.0 uW. It is still above the analog
+supply's figure, because each of the 12 flip-flops that are clocked every cycle and each
+of the 17 clock gates costs about 0.1 to 0.15 uW at 2.4 MHz; this stands in
+signoff/pending.
 
 ## Use
 
@@ -141,18 +163,18 @@ make sndr-sweep PARAMETERS=path/to/model PYTHON=build/venv/bin/python
 | Target | What it runs | Time |
 |---|---|---|
 | `make` | xschem netlists, macro netlist, Verilator library of the control, golden vectors | under a minute |
-| `make tran` | whole converter, step test, a warm-up and eight conversions, one corner | about 14 minutes on one core beside other runs |
-| `make wake` | power-down, release, five conversions | about 7 minutes |
+| `make tran` | whole converter, step test, a warm-up and eight conversions, one corner | about 28 minutes on one core beside other runs |
+| `make wake` | power-down, release, five conversions | about 14 minutes |
 | `make layout` | the DAC array's GDS from layout/dac_array.tcl | seconds |
 | `make rules` | own checks of LU.b and the wide-line spaces on that GDS (needs PYTHON_EXE with klayout) | seconds |
 | `make energy` | golden model of the switching sequence | seconds |
-| `make agree` | model against the eight-input transistor run, one corner | about 16 minutes |
+| `make agree` | model against the eight-input transistor run, one corner | about 31 minutes |
 | `make sndr` | behavioural model, nominal parameters | seconds |
-| `make linearity` | model, code density over 150 capacitor seeds at three corners | about 8 minutes a corner on one core, 24 in all |
+| `make linearity` | model, code density over 150 capacitor seeds at three corners | 12 to 35 minutes a corner on one core, about an hour in all |
 | `make sndr-sweep` | model, SNDR against frequency and level at three corners | seconds |
 | `make plots` | the datasheet's energy and spectrum plots | seconds |
 | `make timing-png` | the datasheet's timing plots of the control, from an Icarus run (needs matplotlib) | seconds |
-| `make check` | tests and every signoff configuration | about 30 minutes on 8 cores, 3 CPU hours |
+| `make check` | tests and every signoff configuration | about 50 minutes on 8 cores |
 
 ## Pins
 
@@ -162,7 +184,7 @@ make sndr-sweep PARAMETERS=path/to/model PYTHON=build/venv/bin/python
 | vref, vcm | in | 1.0 V reference and 0.5 V common mode |
 | clk | in | 2.4 MHz, twelve cycles per conversion |
 | pd | in | power-down, active high, also the reset of the control |
-| dout0 to dout9 | out | last code, offset binary, valid from the rising edge of eoc; gain about 0.96, so plus and minus 1.0 V give codes near 1002 and 21 |
+| dout0 to dout9 | out | last code, offset binary, valid from the rising edge of eoc; gain about 0.97, so plus and minus 1.0 V give codes near 1007 and 17 at typical |
 | eoc | out | one-cycle strobe per conversion |
 | vdd | supply | analog supply, 1.2 V |
 | vddd | supply | supply of the control's interface cells |

@@ -9,9 +9,23 @@ the common mode or ground.
 An attenuation group of 18 units on each side samples on its own input and goes to
 ground after the sample, so the sample shrinks by the same kind of ratio as every DAC
 move and the whole input range converts. The transfer has a gain of about 0.97: plus and
-minus 1.0 V give codes 1006 and 17 at typical (1005 and 18 at slow, 1008 and 16 at
+minus 1.0 V give codes 1007 and 17 at typical (1005 and 18 at slow, 1008 and 15 at
 fast), and the steps at 768, 512 and 256 sit near +517, 0 and -517 mV (tran bench of the
-full signoff run of commit 7080f12, extracted array, 2026-12-25).
+full signoff run of commit 3f504a7, extracted array, 2026-12-25).
+
+## Pins
+
+| Pin | Direction | Description |
+|---|---|---|
+| vinp, vinn | in | analog input, 0 to 1.0 V each, common mode 0.5 V |
+| vref, vcm | in | 1.0 V reference and 0.5 V common mode |
+| clk | in | 2.4 MHz, twelve cycles per conversion |
+| pd | in | power-down, active high, also the reset of the control |
+| dout0 to dout9 | out | last code, offset binary, valid from the rising edge of eoc; gain about 0.97, so plus and minus 1.0 V give codes near 1007 and 17 at typical |
+| eoc | out | one-cycle strobe per conversion |
+| vdd | supply | analog supply, 1.2 V |
+| vddd | supply | supply of the control's interface cells |
+| vss | supply | ground |
 
 ## Operation
 
@@ -62,6 +76,27 @@ begins on the third rising clock edge, and that first conversion already gives 0
 | decision_latch (in sar_core) | stops the comparator's clock once one output rises and holds the decision until cclk falls, so the input pair draws its gate current from the tops for 10 to 25 ns a cycle instead of 208 ns | seven kit cells (sg13g2_nor2_1, or2_1, inv_1, and2_1) with 3 to 5 fF estimated wire loads |
 | sar_ctrl | 12-cycle sequencer with one-hot selects, the groups' selects gated off from the falling edge of cycle 1 to the rising edge of cycle 3. Each driver's select register and dout sit behind a kit clock gate (sg13g2_lgcp_1), and the code is read back from the plates in cycle 12 | flip-flops after Yosys synthesis in the stock flow |
 
+## Power
+
+| Part | Power at typical | Source |
+|---|---|---|
+| Analog supply vdd with what vref and vcm deliver | 1.87 uW | tran, extracted array |
+| Interface cells on vddd | 0.21 uW | tran, extracted array |
+| Conversion control: clock | 6.31 uW | OpenROAD flow, activity of 32 simulated conversions |
+| Conversion control: driver select registers | 0.73 uW | same |
+| Conversion control: sequence state | 0.38 uW | same |
+| Conversion control: other logic and buffers | 2.54 uW | same |
+| Total | 12.0 uW | |
+
+The analog and interface figures are means over the eight held conversions of tran, and
+the control's come from the flow's power report with the switching of 32 conversions of
+the routed netlist simulated in Icarus at typical delays (full signoff run of commit
+3f504a7, 2026-12-25). The comparator no longer draws its first-stage current for the
+rest of each half cycle once it has decided, which took the analog figure from 2.55 uW.
+The control stays above it: each flip-flop clocked every cycle and each clock gate costs
+about 0.1 to 0.15 uW at 2.4 MHz, and the item stands in signoff/pending. In power-down
+the macro draws 0.52 uA at fast from vdd, vref and vcm (wake, extracted array).
+
 ## Energy
 
 The golden model (`make energy`) gives an average of 10.54 CVref^2 for the forward
@@ -70,7 +105,7 @@ CVref^2 for the reset, 42.42 CVref^2 in all with ideal capacitors. The conventio
 scheme needs 1363.33 CVref^2 with 2048 units against 512 here. With the attenuation
 groups, 2.9% top-plate and 1% bottom-plate parasitic the model gives 46.22 CVref^2. The
 groups draw from the inputs and ground only. The tran bench of the full signoff run of
-commit 7080f12 measured 66.0, 63.1 and 89.6 CVref^2 at typical, slow and fast over the
+commit 3f504a7 measured 62.6, 60.4 and 84.9 CVref^2 at typical, slow and fast over the
 eight held inputs after one warm-up conversion, with the extracted array and in units of
 its extracted unit (9.37 fF at typical). On the schematic with its estimated wire loads
 the same bench gave 48.8, 47.5 and 71.4 (commit cb0c75e): the drawn array's bottom-plate
@@ -78,21 +113,34 @@ wiring, 8 to 13% of each large group to ground, is charged on every move. The fa
 figure is raised further by driver leakage from vcm. The reset cost is the reason the
 reference-energy row (15 CVref^2, stretch) is not met (doc/failures.md).
 
+The reset is where most of it goes, and no reset of this sampling state avoids it. At
+the sampling state every P pair and the N halves are split by Vcm, one half on Vcm and
+one on ground, while every conversion leaves each pair level. Restoring the split of a
+side while its top floats moves half the side's capacitance by Vcm against the other
+half, and the half that lands on vcm takes C_side/8 of charge at Vcm: C_side/16 Vref^2,
+16 CVref^2 for a 256-unit side and 32 for the macro, whatever the code.
+
 ![Reference energy by phase, golden model](energy_by_phase.png)
 
 The behavioural model takes its parameters from block runs at each corner: from the
 extracted array the unit, each group's capacitance onto its own top and onto the other
-top, and each top's wiring; the comparator's and the switch's loads, and the coupling
-between the tops through the array and through the comparator once it has fired. It
-gives 59.94, 59.65 and 59.36 dB SNDR at typical, slow and fast for a -1 dBFS tone near
-Nyquist, the worst of 30 comparator mismatch samples, and a DNL of 0.177, 0.252 and 0.173
-LSB at the 95th percentile and 0.217, 0.294 and 0.216 LSB worst over 150 capacitor seeds
-(model bench in the full signoff run of commit 7080f12, 2026-12-25). The plots
+top, and each top's wiring; the comparator's and the switch's loads, the coupling
+between the tops through the array and through the comparator once it has fired, and
+the gate current that the comparator's inputs draw from the tops while it is clocked,
+against the top voltage, with the time it stays clocked (14.4, 17.4 and 11.4 ns at
+typical, slow and fast). This design has no connection switches, so the charge sharing
+that they would cause is carried as what it amounts to here, the attenuation of every
+move by the parasitic on its top, P and N apart. The model gives 59.93, 59.65 and 59.36
+dB SNDR at typical, slow and fast for a -1 dBFS tone near Nyquist, the worst of 30
+comparator mismatch samples, and a DNL of 0.183, 0.255 and 0.209 LSB at the 95th
+percentile and 0.218, 0.295 and 0.255 LSB worst over 150 capacitor seeds (model bench in
+the full signoff run of commit 3f504a7, 2026-12-25). The plots
 are drawn by scripts/plots.py (`make plots`, it needs matplotlib): the energy by phase
 from the golden model with the groups and the schematic's parasitics, and the spectrum
 from the behavioural model at typical with capacitor seed 1 and offset sample 1. With the
-parameter files of the model bench of commit 0be7b1b (extracted array) the spectrum gives
-60.2 dB (`make plots` at commit 7c8e159, model, 2026-12-25).
+parameter files of the model bench at each corner on the tree of commit 3f504a7
+(extracted array) the spectrum gives 60.2 dB (`make plots` at commit 3f504a7, model,
+2026-12-25).
 
 ![Model spectrum](model_spectrum.png)
 
@@ -100,8 +148,9 @@ parameter files of the model bench of commit 0be7b1b (extracted array) the spect
 
 The model's long records are kept in doc/linearity.md and doc/sndr_sweep.md, each headed
 by its command, parameter source, date and commit. The figures here come from the model
-with the parameter files of the model bench of commit 0be7b1b at each corner (extracted
-array), run by `make linearity` and `make sndr-sweep` at commit 7c8e159 on 2026-12-25.
+with the parameter files of the model bench at each corner on the tree of commit 3f504a7
+(extracted array, with the comparator's gate current and clocked time), run by `make
+linearity` and `make sndr-sweep` at commit 3f504a7 on 2026-12-25.
 
 The code-density test converts a slow ramp that runs past both ends of the code range,
 with about 245 hits a code and noise on, for capacitor seeds 1 to 150, each with the
@@ -110,9 +159,9 @@ over the codes of one seed in LSB, the INL against its best-fit line.
 
 | Corner | DNL median | DNL worst | INL median | INL worst | Missing codes |
 |---|---|---|---|---|---|
-| typical | 0.131 | 0.241 | 0.126 | 0.204 | 0 |
-| slow | 0.150 | 0.321 | 0.153 | 0.293 | 0 |
-| fast | 0.140 | 0.259 | 0.141 | 0.213 | 0 |
+| typical | 0.135 | 0.241 | 0.128 | 0.215 | 0 |
+| slow | 0.150 | 0.321 | 0.154 | 0.293 | 0 |
+| fast | 0.161 | 0.284 | 0.183 | 0.251 | 0 |
 
 The largest errors sit at carries of the upper bits, such as codes 255 and 767 in the
 worst seed (seed 131 at slow, plotted below). Because noise scatters the hits of each
@@ -123,10 +172,10 @@ code, these figures lie a little above the noise-free DNL of the model bench.
 ![Model DNL and INL](model_dnl_inl.png)
 
 With seed 1 and offset sample 1 at -1 dBFS, the SNDR varies by less than 0.2 dB from
-0.29 to 99.7 kHz at each corner (60.10 to 60.25 dB at typical, 59.52 to 59.67 dB at fast).
+0.29 to 99.7 kHz at each corner (60.10 to 60.24 dB at typical, 59.40 to 59.61 dB at fast).
 The model's sampling error does not depend on frequency, so this sweep shows no bandwidth
 limit. From -40 to -0.5 dBFS near Nyquist the SNDR runs within 1.5 dB below an ideal 10-bit
-quantiser. The worst of seeds 1 to 30 at -1 dBFS near Nyquist is 59.94, 59.65 and 59.36 dB
+quantiser. The worst of seeds 1 to 30 at -1 dBFS near Nyquist is 59.93, 59.65 and 59.36 dB
 at typical, slow and fast, the same records and figures as the model bench.
 
 ![Model SNDR against frequency](model_sndr_frequency.png)

@@ -323,6 +323,13 @@ else on the machine (`.ci/run` in a clean clone, 2026-12-25). The array's own ru
 under a minute, and the extraction adds seconds to each run of the macro. The aims of
 30 minutes and 2 CPU hours are not met; the remaining levers are the same.
 
+The decision latch doubled the whole-converter runs. At the relative tolerance that the
+latch needs (1e-4, see "Comparator gate current") tran takes 28 to 30 minutes a corner,
+agree 31 to 33 and wake 13 to 14, and the model bench 13 to 15 with the gate current in
+the model. The full run of commit 3f504a7 took 49 minutes on 8 cores, with the model's
+long records running beside its last 50 minutes (`.ci/run` in a clean clone,
+2026-12-25). A shorter step limit in place of the tighter tolerance was not tried.
+
 ## DAC array layout against its plan
 
 The first drawing of layout/dac_array.tcl met four faults of the plan (2026-12-25,
@@ -454,3 +461,9 @@ wire loads of 3 to 5 fF on the latch nodes cut the wrong decisions but did not r
 them (code error 9.2 LSB). With a relative tolerance of 1e-4 the slow run gave a code
 error of 0.841 LSB and a placement of 0.684 LSB, as before the change, in 26 minutes
 against 15. tran and wake now run at 1e-4.
+
+The full run of commit 3f504a7 (`.ci/run` in a clean clone, 2026-12-25) met every row
+with the latch in place. The code error is 0.389, 0.841 and 0.138 LSB at typical, slow
+and fast, against 0.160, 0.841 and 1.376 before, so typical moved up and fast down, all
+inside their limits. The model agrees within 1, 1 and 0 LSB, and its SNDR at fast is
+59.36 dB with a worst DNL of 0.255 LSB.

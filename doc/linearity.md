@@ -4,10 +4,10 @@ Written by scripts/linearity.py, do not edit. Every figure here comes from the b
 
 | Run | |
 |---|---|
-| Command | `make linearity PARAMETERS=/work/params-0be7b1b` |
-| Parameters | /work/params-0be7b1b/{typical,slow,fast}/parameters.json |
+| Command | `make linearity PARAMETERS=/work/params-final` |
+| Parameters | parameters.json of `signoff sim signoff/daptwostep.toml model --corner C` at each corner, run on the tree of commit 3f504a7 (extracted array), copied to /work/params-final/{typical,slow,fast} |
 | Date | 2026-12-25 |
-| Commit | 7c8e159 |
+| Commit | 3f504a7 |
 
 ## Method
 
@@ -19,12 +19,12 @@ The DNL of codes 1 to 1022 is each code's hits over the mean of those codes, les
 
 | Corner | Seeds | Hits per code | DNL median | DNL worst | INL best fit median | INL best fit worst | INL end point worst | Missing codes | Seeds with a missing code |
 |---|---|---|---|---|---|---|---|---|---|
-| typical | 150 | 245.1 | 0.131 | 0.241 (seed 80) | 0.126 | 0.204 | 0.215 | 0 | 0 |
-| slow | 150 | 245.9 | 0.150 | 0.321 (seed 131) | 0.153 | 0.293 | 0.316 | 0 | 0 |
-| fast | 150 | 244.2 | 0.140 | 0.259 (seed 118) | 0.141 | 0.213 | 0.271 | 0 | 0 |
+| typical | 150 | 245.2 | 0.135 | 0.241 (seed 80) | 0.128 | 0.215 | 0.226 | 0 | 0 |
+| slow | 150 | 246.0 | 0.150 | 0.321 (seed 131) | 0.154 | 0.293 | 0.314 | 0 | 0 |
+| fast | 150 | 244.3 | 0.161 | 0.284 (seed 118) | 0.183 | 0.251 | 0.380 | 0 | 0 |
 
 DNL and INL are the largest magnitude over the codes of one seed, in LSB, and the median and worst are taken over the seeds.
-The run took 7.7 minutes of CPU time per corner.
+The run took 11.7 minutes of CPU time per corner.
 
 ## Plots
 
