@@ -6,14 +6,22 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests/cases"
 sys.path.insert(0, str(ROOT / "scripts"))
+sys.path.insert(0, str(CASES))
 
 import vcd  # noqa: E402
 from vcd import VcdError  # noqa: E402
+from vcd_dumps import GARBLED, SMALL  # noqa: E402
+
+
+def dump(folder, name, text):
+    path = folder / name
+    path.write_text(text)
+    return path
 
 
 @pytest.fixture
-def small():
-    return vcd.read(CASES / "vcd_small.vcd")
+def small(tmp_path):
+    return vcd.read(dump(tmp_path, "vcd_small.vcd", SMALL))
 
 
 def test_header_of_the_small_dump(small):
@@ -49,9 +57,9 @@ def test_unknown_signal_is_refused(small):
         small.signal("smp")
 
 
-def test_garbled_dump_is_refused():
+def test_garbled_dump_is_refused(tmp_path):
     with pytest.raises(VcdError, match="vcd_garbled.vcd:12"):
-        vcd.read(CASES / "vcd_garbled.vcd")
+        vcd.read(dump(tmp_path, "vcd_garbled.vcd", GARBLED))
 
 
 @pytest.mark.parametrize("old, new", [
@@ -65,7 +73,7 @@ def test_garbled_dump_is_refused():
     ("#20\n0!", "#20\n0!\n#"),
 ])
 def test_broken_dumps_are_refused(old, new):
-    text = (CASES / "vcd_small.vcd").read_text()
+    text = SMALL
     assert old in text
     with pytest.raises(VcdError):
         vcd.parse(text.replace(old, new, 1))
@@ -76,9 +84,9 @@ def test_missing_file_is_refused(tmp_path):
         vcd.read(tmp_path / "none.vcd")
 
 
-def test_timing_plot_needs_every_signal():
+def test_timing_plot_needs_every_signal(tmp_path):
     import timing_png
 
     missing = "pd, cmp, smp, hold, cclk, eoc, sel, dout, cycle, CODE"
     with pytest.raises(timing_png.TimingError, match=f"has no {missing}$"):
-        timing_png.load(CASES / "vcd_small.vcd")
+        timing_png.load(dump(tmp_path, "vcd_small.vcd", SMALL))

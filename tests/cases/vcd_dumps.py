@@ -1,3 +1,6 @@
+"""Small dumps for the VCD reader tests, typed in; each test writes the one it needs."""
+
+SMALL = """\
 $date
 	small dump for the reader tests
 $end
@@ -37,3 +40,22 @@ b1011 "
 bz1 "
 #20
 0!
+"""
+
+# line 12 is a vector value with a digit that no dump has
+GARBLED = """\
+$timescale 1ps $end
+$scope module top $end
+$var reg 1 ! clk $end
+$var wire 4 " count [3:0] $end
+$upscope $end
+$enddefinitions $end
+#0
+0!
+b0000 "
+#100
+1!
+b01q1 "
+#200
+0!
+"""
