@@ -256,3 +256,9 @@ the xschem schematics with estimated wire loads.
        each top for the measured clocked time.
      - ``model_blocks`` (gate current against voltage, clocked time of comparator and
        latch), ``agree`` and ``model`` at every corner, ``tran`` at every corner.
+   * - 33
+     - vddd had no stated voltage. Below vdd, its highs leave PMOS gates on vdd
+       partly on: power-down current at fast exceeds 1 uA.
+     - serious
+     - Pin tables: tie vddd to vdd.
+     - No bench: ``wake`` ties them (benches/macro.inc).

@@ -187,8 +187,12 @@ make sndr-sweep PARAMETERS=path/to/model PYTHON=build/venv/bin/python
 | dout0 to dout9 | out | last code, offset binary, valid from the rising edge of eoc; gain about 0.97, so plus and minus 1.0 V give codes near 1007 and 17 at typical |
 | eoc | out | one-cycle strobe per conversion |
 | vdd | supply | analog supply, 1.2 V |
-| vddd | supply | supply of the control's interface cells |
+| vddd | supply | supply of the control's interface cells, at the same voltage as vdd (tie them together) |
 | vss | supply | ground |
+
+With vddd below vdd, the gates that the interface cells drive on vdd (the drivers'
+interlocks, the sampling switches' controls, the comparator clock) are not fully off,
+and the power-down current at fast then fails the 1 uA limit.
 
 ## Layout of the repository
 

@@ -24,8 +24,12 @@ full signoff run of commit 3f504a7, extracted array, 2026-12-25).
 | dout0 to dout9 | out | last code, offset binary, valid from the rising edge of eoc; gain about 0.97, so plus and minus 1.0 V give codes near 1007 and 17 at typical |
 | eoc | out | one-cycle strobe per conversion |
 | vdd | supply | analog supply, 1.2 V |
-| vddd | supply | supply of the control's interface cells |
+| vddd | supply | supply of the control's interface cells, at the same voltage as vdd (tie them together) |
 | vss | supply | ground |
+
+With vddd below vdd, the gates that the interface cells drive on vdd (the drivers'
+interlocks, the sampling switches' controls, the comparator clock) are not fully off,
+and the power-down current at fast then fails the 1 uA limit.
 
 ## Operation
 
@@ -95,7 +99,8 @@ the routed netlist simulated in Icarus at typical delays (full signoff run of co
 rest of each half cycle once it has decided, which took the analog figure from 2.55 uW.
 The control stays above it: each flip-flop clocked every cycle and each clock gate costs
 about 0.1 to 0.15 uW at 2.4 MHz, and the item stands in signoff/pending. In power-down
-the macro draws 0.52 uA at fast from vdd, vref and vcm (wake, extracted array).
+the macro draws 0.52 uA at fast from vdd, vref and vcm, with vddd tied to vdd (wake,
+extracted array). That figure leaves out the interface cells on vddd.
 
 ## Energy
 
