@@ -88,7 +88,7 @@ At typical the macro draws about 12 uW, most of it in the conversion control.
 | Part | Power at typical | Source |
 |---|---|---|
 | Analog supply vdd with what vref and vcm deliver | 1.87 uW | tran, extracted array |
-| Interface cells on vddd between the control and the analog blocks | 0.21 uW (0.173 uA at 1.2 V) | tran, extracted array |
+| Interface cells on vddd between the control and the analog blocks, with the bench's load inverters on dout and eoc | 0.21 uW (0.173 uA at 1.2 V) | tran, extracted array |
 | Conversion control | 9.96 uW | OpenROAD flow, activity of 32 simulated conversions |
 | Total | 12.0 uW | |
 
@@ -134,9 +134,10 @@ inputs half an LSB either side of the steps at 0 and near plus and minus 0.5 V. 
 the conversions it steps the bottom plates of a second copy of the array and its loads,
 and places those inputs by the gain that this step test gives. Its codes, energy and
 power are taken over the eight held inputs. power_uw is the analog supply vdd plus what
-vref and vcm deliver. vddd_current_ua, printed beside it, is the mean current of the
-kit cells between the control and the analog blocks on vddd, and wake prints the same
-in power-down as pd_vddd_current_ua beside pd_current_ua (vdd, vref and vcm). The
+vref and vcm deliver. vddd_current_ua, printed beside it, is the mean current of
+vddd, which feeds the kit cells between the control and the analog blocks and the
+bench's load inverters on dout and eoc, and wake prints the same in power-down as
+pd_vddd_current_ua beside pd_current_ua (vdd, vref and vcm). The
 control's own power is the flow's logic_power.
 `make energy` prints the golden model's reference energy and
 unit-capacitor counts for the conventional and the two-step schemes. `make sndr` runs

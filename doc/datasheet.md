@@ -85,7 +85,7 @@ begins on the third rising clock edge, and that first conversion already gives 0
 | Part | Power at typical | Source |
 |---|---|---|
 | Analog supply vdd with what vref and vcm deliver | 1.87 uW | tran, extracted array |
-| Interface cells on vddd | 0.21 uW | tran, extracted array |
+| Interface cells on vddd, with the bench's load inverters on dout and eoc | 0.21 uW | tran, extracted array |
 | Conversion control: clock | 6.31 uW | OpenROAD flow, activity of 32 simulated conversions |
 | Conversion control: driver select registers | 0.73 uW | same |
 | Conversion control: sequence state | 0.38 uW | same |
@@ -99,8 +99,11 @@ the routed netlist simulated in Icarus at typical delays (full signoff run of co
 rest of each half cycle once it has decided, which took the analog figure from 2.55 uW.
 The control stays above it: each flip-flop clocked every cycle and each clock gate costs
 about 0.1 to 0.15 uW at 2.4 MHz, and the item stands in signoff/pending. In power-down
-the macro draws 0.52 uA at fast from vdd, vref and vcm, with vddd tied to vdd (wake,
-extracted array). That figure leaves out the interface cells on vddd.
+the macro draws 0.52 uA at fast from vdd, vref and vcm, with vddd tied to vdd. That
+figure leaves out the interface cells on vddd: vddd drew a further 0.49 uA at fast in
+the same run, with the clock running and the bench's eleven load inverters on dout and
+eoc on the same supply (wake, extracted array, full signoff run of commit 49ca427,
+2026-12-26).
 
 ## Energy
 
